@@ -1,0 +1,76 @@
+CELLS = lo_tspc_dfsbp_1
+
+export PDK = ihp-sg13g2
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+KLAYOUT = klayout
+MAGIC = magic
+PYTHON = python3
+
+PACKAGE = $(wildcard localclockcells/*.py localclockcells/*/*.py)
+NETLISTER = localclockcells/netlist.py localclockcells/params.py localclockcells/tech.py
+
+# [[set]] names of a cell's params.toml
+sets = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(s["name"] for s in tomllib.load(open(sys.argv[1], "rb"))["set"]))' cells/$(1)/params.toml)
+
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+PCELLS = $(foreach cell,$(CELLS),$(foreach set,$(call sets,$(cell)),build/pcells/$(cell)__$(set)))
+
+.PHONY: all gds pcells lef lef-update test signoff clean check-pdk
+.DELETE_ON_ERROR:
+
+all: gds pcells lef
+	@printf '%-24s %9s %9s %10s\n' cell "width um" "height um" "area um2"
+	@for cell in $(CELLS); do \
+		awk -v cell=$$cell '$$1 == "SIZE" { printf "%-24s %9.2f %9.2f %10.4f\n", cell, $$2, $$4, $$2 * $$4 }' build/lef/$$cell.lef; \
+	done
+
+gds: $(GDS)
+pcells: $(PCELLS:%=%.gds) $(PCELLS:%=%.cdl)
+lef: $(LEF)
+
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: export PDK_ROOT, the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no Magic set-up for ihp-sg13g2 at $(MAGICRC)" >&2; exit 1; }
+
+# GDS and LEF of a cell; Magic crashes when HOME is unset
+define cell_rules
+build/gds/$(1).gds: cells/$(1)/$(1).py cells/$(1)/params.toml $(PACKAGE)
+	@mkdir -p $$(@D)
+	$(KLAYOUT) -zz -r cells/$(1)/$(1).py -rd out=$$@
+
+build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl lef/write_lef.tcl | check-pdk
+	@mkdir -p $$(@D)
+	HOME=$$$${HOME:-$(CURDIR)/build} CELL=$(1) GDS=$$< CDL=cells/$(1)/$(1).cdl LEF=$$@ \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lef/write_lef.tcl > build/lef/$(1).log 2>&1 \
+		|| { cat build/lef/$(1).log; exit 1; }
+endef
+
+define pcell_rules
+build/pcells/$(1)__$(2).gds: cells/$(1)/$(1).py cells/$(1)/params.toml $(PACKAGE)
+	@mkdir -p $$(@D)
+	$(KLAYOUT) -zz -r cells/$(1)/$(1).py -rd out=$$@ -rd set=$(2) -rd name=$(1)__$(2)
+
+build/pcells/$(1)__$(2).cdl: cells/$(1)/$(1).cdl cells/$(1)/params.toml $(NETLISTER)
+	$(PYTHON) -m localclockcells.netlist $(1) --set $(2) --name $(1)__$(2) -o $$@
+endef
+
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+$(foreach cell,$(CELLS),$(foreach set,$(call sets,$(cell)),$(eval $(call pcell_rules,$(cell),$(set)))))
+
+lef-update: lef
+	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef && echo "cells/$$cell/$$cell.lef"; done
+
+# pytest exits 5 when it collects nothing, which must fail too
+test: all
+	$(PYTHON) -m pytest -q tests || { status=$$?; [ $$status -ne 5 ] || echo "pytest ran no test" >&2; exit $$status; }
+
+signoff:
+	status=0; \
+	signoff run signoff/localclockcells.toml || status=1; \
+	signoff run signoff/pcells.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

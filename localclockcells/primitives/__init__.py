@@ -1,0 +1,128 @@
+"""Layout primitives on klayout.db: row frame with ties, MOS stacks, contacts, straps and vias."""
+
+import math
+
+import klayout.db as db
+
+from ..tech import (GRID, LAYERS, NWELL_BOTTOM, NWELL_SIDE, NWELL_TOP, RAIL_WIDTH, ROW_HEIGHT, RULES,
+                    SITE_WIDTH, TIE_HEIGHT, um)
+
+CONT = RULES["Cnt.a"]
+CONT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
+
+
+def snap(value):
+    steps = round(value / GRID)
+    return steps * GRID
+
+
+class Canvas:
+    """A cell being drawn, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((um(x1), um(x2)))
+        bottom, top = sorted((um(y1), um(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def merge(self, layer):
+        shapes = self.cell.shapes(self.index[layer])
+        region = db.Region(shapes)
+        region.merge()
+        shapes.clear()
+        shapes.insert(region)
+
+
+# contact row
+def contact_column(canvas, x, y1, y2):
+    """Contacts centred on x, spread over y1..y2 at the kit's pitch; returns the (bottom, top) they span."""
+    count = max(1, int(math.floor((y2 - y1 + RULES["Cnt.b"]) / CONT_PITCH + 1e-6)))
+    span = count * CONT + (count - 1) * RULES["Cnt.b"]
+    bottom = snap((y1 + y2 - span) / 2)
+    for index in range(count):
+        y = bottom + index * CONT_PITCH
+        canvas.box("Cont", x - CONT / 2, y, x + CONT / 2, y + CONT)
+    return bottom, bottom + span
+
+
+def diffusion_contacts(canvas, x, y1, y2):
+    """Contacts on Activ y1..y2 at x, with the enclosure the Activ needs."""
+    inset = RULES["Cnt.c"]
+    return contact_column(canvas, x, y1 + inset, y2 - inset)
+
+
+# MOS stack
+def mos_stack(canvas, kind, y1, y2, length, gates, contacts, inner):
+    """A run of shared diffusion from y1 to y2 with gates at the x centres `gates`.
+
+    `contacts` has one entry per diffusion region, left to right: the x of its contact
+    column, or None for a node between series devices.  Both ends must be contacted.
+    Each gate extends Gat.c past the outer edge of the diffusion and reaches `inner`,
+    a y in the channel (one for all gates, or a list).  Returns the (bottom, top) of each contact column, by region.
+    """
+    if len(contacts) != len(gates) + 1 or contacts[0] is None or contacts[-1] is None:
+        raise ValueError("a stack needs a contacted region at both ends")
+    reach = CONT / 2 + RULES["Cnt.c"]
+    canvas.box("Activ", contacts[0] - reach, y1, contacts[-1] + reach, y2)
+    outer = y1 - RULES["Gat.c"] if kind == "n" else y2 + RULES["Gat.c"]
+    inners = inner if isinstance(inner, (list, tuple)) else [inner] * len(gates)
+    for x, end in zip(gates, inners):
+        left = snap(x - length / 2)
+        canvas.box("GatPoly", left, outer, left + length, end)
+    spans = {}
+    for index, x in enumerate(contacts):
+        if x is not None:
+            spans[index] = diffusion_contacts(canvas, x, y1, y2)
+    return spans
+
+
+# gate strap
+def poly_contact(canvas, x, y, pad_x=None):
+    """A contact on GatPoly at (x, y) with its poly pad; the pad may sit off the gate at pad_x."""
+    pad_x = x if pad_x is None else pad_x
+    enclosure = RULES["Cnt.d"]
+    half = CONT / 2 + enclosure
+    canvas.box("GatPoly", pad_x - half, y - half, pad_x + half, y + half)
+    canvas.box("Cont", pad_x - CONT / 2, y - CONT / 2, pad_x + CONT / 2, y + CONT / 2)
+
+
+def via1(canvas, x, y):
+    size = RULES["V1.a"]
+    canvas.box("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    reach = size / 2 + RULES["V1.c1"]
+    side = RULES["Mn.a"] / 2
+    canvas.box("Metal2", x - reach, y - side, x + reach, y + side)
+
+
+# well and substrate tie
+def row_frame(canvas, width):
+    """Rails, both ties, NWell, pSD of the PMOS half and prBoundary of a single-height cell."""
+    height = ROW_HEIGHT
+    half_rail = RAIL_WIDTH / 2
+    half_tie = TIE_HEIGHT / 2
+    canvas.box("Metal1", 0, -half_rail, width, half_rail)
+    canvas.box("Metal1", 0, height - half_rail, width, height + half_rail)
+    canvas.box("Activ", 0, -half_tie, width, half_tie)
+    canvas.box("pSD", -0.07, -0.18, width + 0.07, 0.18)
+    canvas.box("Activ", 0, height - half_tie, width, height + half_tie)
+    sites = int(round(width / SITE_WIDTH))
+    for site in range(sites):
+        x = (site + 0.5) * SITE_WIDTH
+        canvas.box("Cont", x - CONT / 2, -CONT / 2, x + CONT / 2, CONT / 2)
+        canvas.box("Cont", x - CONT / 2, height - CONT / 2, x + CONT / 2, height + CONT / 2)
+    canvas.box("NWell", -NWELL_SIDE, NWELL_BOTTOM, width + NWELL_SIDE, height + NWELL_TOP)
+    canvas.box("pSD", -0.07, 1.76, width + 0.07, height - half_tie - RULES["pSD.c1"])
+    canvas.box("prBoundary", 0, 0, width, height)
+    canvas.label("Metal1.text", "VSS", width / 2, 0)
+    canvas.label("Metal1.text", "VDD", width / 2, height)
+
+
+def site_width(extent):
+    return math.ceil(round(extent / SITE_WIDTH, 6)) * SITE_WIDTH

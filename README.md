@@ -1,0 +1,56 @@
+# localclockcells
+
+localclockcells is a Python package of KLayout PCells that draw high-speed local clock cells for IHP SG13G2.
+The flip-flops and dividers are true single-phase clock (TSPC) circuits. Each cell is drawn from our own
+klayout.db primitives and comes with a hand-written CDL netlist, a LEF abstract written by Magic and the parameter
+sets it is checked at. Importing the package registers the KLayout library `localclockcells`, whose PCells take
+their parameters as strings (`w_n = "0.5u"`, `ng = "1"`), as the kit's own PCells do.
+
+## Cells
+
+| cell | signal pins | function |
+|---|---|---|
+| lo_tspc_dfsbp_1 | CLK D PRE_B Q Q_N | Q takes D at the rising CLK edge, and PRE_B low holds Q_N high (Q low) |
+
+Every cell also has VDD and VSS on Metal1 rails, and sits on the kit's CoreSite (3.78 um high, 0.48 um pitch),
+so it abuts the kit's sg13g2_stdcell cells in every flip. The ranges and corner sets of each cell's parameters
+are in `cells/CELL/params.toml`.
+
+## Building and testing
+
+Two commands do all set-up, from the repository root with `PDK_ROOT` naming the folder that holds ihp-sg13g2:
+
+```
+make
+make test
+```
+
+`make` builds every cell's GDS (`build/gds/`), every listed parameter set as its own GDS and CDL
+(`build/pcells/`) and every LEF (`build/lef/`), then prints a table of the cells with their width, height and area.
+`make test` runs the pytest suite in `tests/`, which also measures the built GDS, so it builds first.
+
+A changed layout gives a new LEF under `build/lef/`. `make lef-update` copies it over the committed
+`cells/CELL/CELL.lef`, which signoff and the place-and-route flow read.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| KLayout, with its Python module (`pip install klayout`) | drawing the cells and reading the GDS in tests |
+| Magic | writing the LEF abstracts |
+| ngspice | simulating the benches |
+| signoff | DRC, LVS, extraction, LEF, abutment and model checks |
+| Python 3.11 or newer, pytest, GNU make | the build and the tests |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`, and the Makefile exports `PDK=ihp-sg13g2` for the simulations.
+`.ci/run` installs the Debian and Python packages that the build uses, and runs everything CI runs.
+
+## Sign-off
+
+```
+make signoff
+```
+
+runs `signoff run signoff/localclockcells.toml` on the library and `signoff run signoff/pcells.toml` on every
+listed parameter set. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, each with its reason, and those items are still open.
