@@ -25,8 +25,9 @@ CAP = RULES["M1.c1"]
 def draw(canvas, values, params):
     length = values["l"]
     w_n, w_p = values["w_n"], values["w_p"]
-    out_n = parse("w_n", params.devices["drive"]["MN7"]) * values["drive"]
-    out_p = parse("w_p", params.devices["drive"]["MP7"]) * values["drive"]
+    out_n = parse("w_n", params.devices["drive"]["MN7"])
+    out_p = parse("w_p", params.devices["drive"]["MP7"])
+    drive = values["drive"]
     step = length / 2 + RULES["Cnt.f"] + RULES["Cnt.a"] / 2
 
     def apart(clearance):
@@ -49,11 +50,27 @@ def draw(canvas, values, params):
     c7 = g6 + step
     jump = g6 + 0.68
     c8 = jump + 0.425
-    g7 = c8 + step
-    c9 = g7 + step
-    g8 = c9 + step
-    c10 = g8 + apart(0.425)
-    width = site_width(c10 + 0.255)
+    if drive == 1:
+        g7 = [c8 + step]
+        c9 = g7[0] + step
+        g8 = [c9 + step]
+        c10 = g8[0] + apart(0.425)
+        q_contacts = [c8, c9, c10]
+        q_n_contacts = None
+        end = c10
+    else:
+        # two fingers each: Q strap, c, supply, c, Q strap; then Q_N strap, Q, supply, Q, Q_N strap
+        g7 = [c8 + step, c8 + 3 * step]
+        c9 = c8 + 2 * step
+        q_end = c8 + 4 * step
+        hop = q_end + 0.2
+        c10 = q_end + 0.625
+        g8 = [c10 + step, c10 + 3 * step]
+        c11 = c10 + 2 * step
+        end = c10 + 4 * step
+        q_contacts = [c8, c9, q_end]
+        q_n_contacts = [c10, c11, end]
+    width = site_width(end + 0.255)
     row_frame(canvas, width)
 
     n_top, p_bottom = N_BOTTOM + w_n, P_TOP - w_p
@@ -71,8 +88,14 @@ def draw(canvas, values, params):
     n2 = mos_stack(canvas, "n", N_BOTTOM, n_top, length, [g5, g6], [c5, None, c7], [p_outer, t2 + pad])
     p2 = mos_stack(canvas, "p", p_bottom, P_TOP, length, [g5, g6], [c5, c6, c7], [n_outer, t4 - pad])
     # output buffers
-    n3 = mos_stack(canvas, "n", N_BOTTOM, out_n_top, length, [g7, g8], [c8, c9, c10], p_outer)
-    p3 = mos_stack(canvas, "p", out_p_bottom, P_TOP, length, [g7, g8], [c8, c9, c10], n_outer)
+    if drive == 1:
+        n3 = mos_stack(canvas, "n", N_BOTTOM, out_n_top, length, g7 + g8, q_contacts, p_outer)
+        p3 = mos_stack(canvas, "p", out_p_bottom, P_TOP, length, g7 + g8, q_contacts, n_outer)
+    else:
+        n3 = mos_stack(canvas, "n", N_BOTTOM, out_n_top, length, g7, q_contacts, p_outer)
+        p3 = mos_stack(canvas, "p", out_p_bottom, P_TOP, length, g7, q_contacts, n_outer)
+        n4 = mos_stack(canvas, "n", N_BOTTOM, out_n_top, length, g8, q_n_contacts, p_outer)
+        p4 = mos_stack(canvas, "p", out_p_bottom, P_TOP, length, g8, q_n_contacts, n_outer)
 
     def to_vss(x, span):
         canvas.box("Metal1", x - WIRE / 2, 0, x + WIRE / 2, span[1] + CAP)
@@ -92,6 +115,9 @@ def draw(canvas, values, params):
     to_vdd(c5, p2[0])
     to_vdd(c7, p2[2])
     to_vdd(c9, p3[1])
+    if drive == 2:
+        to_vdd(c11, p4[1])
+        to_vss(c11, n4[1])
     to_vss(c2, n1[2])
     to_vss(c7, n2[2])
     to_vss(c9, n3[1])
@@ -113,13 +139,23 @@ def draw(canvas, values, params):
     horizontal(c5 - WIRE / 2, jump + WIRE / 2, t1)
     vertical(jump, t1 - WIRE / 2, t2 + WIRE / 2 + CAP)
     poly_contact(canvas, jump, t2)
-    canvas.box("GatPoly", jump, t2 - length / 2, g7, t2 + length / 2)
+    canvas.box("GatPoly", jump, t2 - length / 2, g7[-1], t2 + length / 2)
 
     # Q and Q_N
     vertical(c8, n3[0][0] - CAP, p3[0][1] + CAP, PIN)
-    horizontal(c8, g8 + WIRE / 2 + CAP, t3)
-    poly_contact(canvas, g8, t3)
-    vertical(c10, n3[2][0] - CAP, p3[2][1] + CAP, PIN)
+    if drive == 1:
+        horizontal(c8, g8[0] + WIRE / 2 + CAP, t3)
+        poly_contact(canvas, g8[0], t3)
+        vertical(c10, n3[2][0] - CAP, p3[2][1] + CAP, PIN)
+    else:
+        vertical(q_end, n3[2][0] - CAP, p3[2][1] + CAP, PIN)
+        horizontal(c8, q_end, t3)
+        canvas.box("Metal1", q_end, t2 - WIRE / 2, hop + WIRE / 2 + CAP, t2 + WIRE / 2)
+        poly_contact(canvas, hop, t2)
+        canvas.box("GatPoly", hop, t2 - length / 2, g8[-1], t2 + length / 2)
+        vertical(c10, n4[0][0] - CAP, p4[0][1] + CAP, PIN)
+        vertical(end, n4[2][0] - CAP, p4[2][1] + CAP, PIN)
+        horizontal(c10, end, t3)
 
     # D
     poly_contact(canvas, g2, t3)

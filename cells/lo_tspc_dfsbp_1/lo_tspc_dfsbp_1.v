@@ -16,17 +16,12 @@ module lo_tspc_dfsbp_1 (CLK, D, PRE_B, Q, Q_N);
 	assign Q = state;
 	assign Q_N = ~state;
 
+	// typical corner, from `signoff sim signoff/localclockcells.toml delays --corner typ`
 	specify
-		(posedge CLK => (Q : D)) = (0.060, 0.060);
-		(posedge CLK => (Q_N : D)) = (0.080, 0.080);
-		(negedge PRE_B => (Q : 1'b0)) = (0.060, 0.060);
-		(negedge PRE_B => (Q_N : 1'b1)) = (0.080, 0.080);
-		$setuphold (posedge CLK, posedge D, 0.020, 0.020);
-		$setuphold (posedge CLK, negedge D, 0.020, 0.020);
-		$recrem (posedge PRE_B, posedge CLK, 0.020, 0.020);
-		$width (posedge CLK, 0.050);
-		$width (negedge CLK, 0.050);
-		$width (negedge PRE_B, 0.050);
+		(posedge CLK => (Q : D)) = (0.114, 0.124);
+		(posedge CLK => (Q_N : D)) = (0.165, 0.158);
+		(negedge PRE_B => (Q : 1'b0)) = (0.080, 0.080);
+		(negedge PRE_B => (Q_N : 1'b1)) = (0.121, 0.121);
 	endspecify
 
 endmodule
