@@ -71,3 +71,83 @@ in the order the issues are taken.
      - pcells.toml could drift from the library's kind, kit and corners.
      - Locked signoff/pcells.limits.toml.
      - ``signoff lock`` in .ci/run, and the lock check of both signoff runs.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found five cases; nothing was simulated for it. Each was checked here with the
+shortest run that would show it.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - outcome
+     - covered by
+   * - S1
+     - The plan put the floating stage-3 node on the Q_N pin. With CLK low and ``b`` precharged nothing drives
+       it, so coupling from a routed neighbour moves it and it stays moved.
+     - Held. Fixed: the stage-3 node is the internal net ``c``, Q is not ``c`` and Q_N is not Q, so both pins are
+       driven in both clock phases. Reviewed before drawing as C1 to C3 below.
+     - The coupling run of the sizing record (5 fF to a rising neighbour, old and new netlist).
+   * - S2
+     - At each rising CLK edge with D low, the stage-3 pull-down conducts until ``b`` has discharged, so Q can
+       pulse; the same happens during preset with CLK running.
+     - Held as a risk; measured small. The buffered outputs filter the dip of ``c``.
+     - Bench ``gating`` and row ``gating`` at typ, slow and hot (1 fF and 15 fF loads), and rows
+       ``gating_SET`` on every parameter set in signoff/pcells.toml.
+   * - S3
+     - Liberty offers the dynamic flip-flops to synthesis as small ordinary flip-flops, which lose state on a
+       stopped clock.
+     - Not built yet. Every dynamic cell's Liberty gets ``dont_use : true`` and its datasheet states fmin and
+       the loss of state on a stopped clock.
+     - The pending row of the Liberty view (issue 4).
+   * - S4
+     - An fmin bench with D held steady misses the worst leakage case, D changing just after the edge.
+     - Held. In a hold run of the review below (extracted netlist, hot, CLK held high, D falling 200 ps after
+       the edge; its scratch scripts were not kept) Q flipped after 53.5 ns, about 9.3 MHz: inside the 20 MHz
+       row, outside the 5 MHz aim. The fmin bench, not built yet, stretches each phase for both stored values, with D steady and with D
+       changed after the edge, and reports the highest frequency.
+     - The pending rows of the fmin study and the fmin spec rows.
+   * - S5
+     - A built-in offset in lo_cml2cmos_1 pushes the duty outside 45 to 55% on mismatched parts.
+     - Not built yet. The converter uses symmetric hysteresis or an offset whose worst mismatched duty stays in
+       45 to 55%, and cml2cmos_ac and chain run with the input-referred mismatch at plus and minus 3 sigma.
+     - The pending row of lo_cml2cmos_1 (issue 6).
+
+Review of the buffered outputs
+------------------------------
+
+The change of S1 was reviewed before it was drawn into the plan's other cells, in the same three passes as
+the first review, by reading, hand calculation and short ngspice runs on the schematic and on the netlist of
+``signoff extract``.
+
+.. list-table:: Buffered outputs
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - C1
+     - The core at the drawn widths does not reach the divider's toggle rows: as a divider with ``c`` fed to D,
+       4.75 GHz typ and 3.0 GHz slow extracted with no margin (3.75 and 2.25 GHz on the schematic with 1.5 fF per
+       node). The buffers are not the cause: the plan's netlist fails at 3 GHz typ too.
+     - Size the divider core for R10 before lo_tspc_div2_1 is drawn, with room for wider stage-2 and stage-3
+       devices.
+     - Open: the toggle bench and the divider sizing record (issue 3).
+   * - C2
+     - MP5 and MP6 share their drain contact column, so the planned fault "preset contact cut" would remove the
+       whole stage-3 pull-up and fail every logic vector, not the preset ones.
+     - Plant the cut on the source contact of MP6 (its own VDD contact), which fails exactly the preset
+       vectors with CLK low in a replay of signoff's 128 logic vectors.
+     - Open: the fault (issue 5); its pending row names the contact.
+   * - C3
+     - Q is now one inverter after ``c`` and Q_N two, so the specify delays of the first model were half the
+       extracted ones.
+     - Specify delays taken from the ``delays`` bench on the extracted netlist until Liberty exists.
+     - Bench ``delays`` (typ: CLK to Q 125/134 ps rise/fall, CLK to Q_N 175/170 ps; slow: 201/215 and
+       283/277 ps, at the default set); Liberty's specify range check once Liberty exists.

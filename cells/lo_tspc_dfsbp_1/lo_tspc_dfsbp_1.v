@@ -18,10 +18,10 @@ module lo_tspc_dfsbp_1 (CLK, D, PRE_B, Q, Q_N);
 
 	// typical corner, from `signoff sim signoff/localclockcells.toml delays --corner typ`
 	specify
-		(posedge CLK => (Q : D)) = (0.114, 0.124);
-		(posedge CLK => (Q_N : D)) = (0.165, 0.158);
-		(negedge PRE_B => (Q : 1'b0)) = (0.080, 0.080);
-		(negedge PRE_B => (Q_N : 1'b1)) = (0.121, 0.121);
+		(posedge CLK => (Q : D)) = (0.125, 0.134);
+		(posedge CLK => (Q_N : D)) = (0.175, 0.170);
+		(negedge PRE_B => (Q : 1'b0)) = (0.086, 0.086);
+		(negedge PRE_B => (Q_N : 1'b1)) = (0.127, 0.127);
 	endspecify
 
 endmodule
