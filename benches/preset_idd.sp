@@ -22,14 +22,10 @@ Cqn q_n 0 5f
 .tran 10p 45n 0 100p
 
 * states held 10 ns each, current averaged over the last 4 ns
-.meas tran i_clk1_d1 avg i(vsup) from=10n to=14n
-.meas tran i_clk1_d0 avg i(vsup) from=20n to=24n
-.meas tran i_clk0_d0 avg i(vsup) from=30n to=34n
-.meas tran i_clk0_d1 avg i(vsup) from=40n to=44n
-.meas tran idd_clk1_d1_ua param='-1e6*i_clk1_d1'
-.meas tran idd_clk1_d0_ua param='-1e6*i_clk1_d0'
-.meas tran idd_clk0_d0_ua param='-1e6*i_clk0_d0'
-.meas tran idd_clk0_d1_ua param='-1e6*i_clk0_d1'
+.meas tran idd_clk1_d1_ua avg par('-1e6*i(vsup)') from=10n to=14n
+.meas tran idd_clk1_d0_ua avg par('-1e6*i(vsup)') from=20n to=24n
+.meas tran idd_clk0_d0_ua avg par('-1e6*i(vsup)') from=30n to=34n
+.meas tran idd_clk0_d1_ua avg par('-1e6*i(vsup)') from=40n to=44n
 .meas tran idd_ua param='max(max(idd_clk1_d1_ua, idd_clk1_d0_ua), max(idd_clk0_d0_ua, idd_clk0_d1_ua))'
 
 .control
