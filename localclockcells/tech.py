@@ -36,7 +36,10 @@ RULES = {
     "Cnt.g1": 0.09,  # pSD space to Cont on nSD-Activ
     "Cnt.g2": 0.09,  # pSD overlap of Cont on pSD-Activ
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
-    "pSD.d": 0.18,   # pSD space to N+Activ
+    "pSD.d": 0.18,   # pSD space to unrelated N+Activ in PWell
+    "pSD.d1": 0.03,  # pSD space to N+Activ in NWell
+    "pSD.i": 0.30,   # pSD enclosure of PFET gate
+    "pSD.j": 0.30,   # pSD space to NFET gate
     "NW.c": 0.31,    # NWell enclosure of P+Activ
     "NW.d": 0.31,    # NWell space to N+Activ
     "NW.e": 0.24,    # NWell enclosure of N+Activ tie
@@ -55,6 +58,9 @@ SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.78
 RAIL_WIDTH = 0.44
 TIE_HEIGHT = 0.30
+TIE_PSD = 0.18
+PSD_BOTTOM = 1.76
+PSD_TOP = ROW_HEIGHT - TIE_HEIGHT / 2 - RULES["pSD.d1"]
 NWELL_BOTTOM = 1.75
 NWELL_SIDE = 0.24
 NWELL_TOP = 0.39

@@ -8,12 +8,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from localclockcells.params import parse  # noqa: E402
 from localclockcells.primitives import (diffusion_contacts, mos_stack, poly_contact, row_frame,  # noqa: E402
                                         site_width, via1)
-from localclockcells.tech import ROW_HEIGHT, RULES  # noqa: E402
+from localclockcells.tech import PSD_TOP, ROW_HEIGHT, RULES, TIE_PSD  # noqa: E402
 
 NAME = "lo_tspc_dfsbp_1"
 
-N_BOTTOM = 0.48
-P_TOP = 3.30
+N_BOTTOM = TIE_PSD + RULES["pSD.j"]
+P_TOP = PSD_TOP - RULES["pSD.i"]
 TRACK = {1: 1.22, 2: 1.56, 3: 1.90, 4: 2.24}
 M2_CLK = 2.24
 M2_PRE_B = 2.72

@@ -4,8 +4,8 @@ import math
 
 import klayout.db as db
 
-from ..tech import (GRID, LAYERS, NWELL_BOTTOM, NWELL_SIDE, NWELL_TOP, RAIL_WIDTH, ROW_HEIGHT, RULES,
-                    SITE_WIDTH, TIE_HEIGHT, um)
+from ..tech import (GRID, LAYERS, NWELL_BOTTOM, NWELL_SIDE, NWELL_TOP, PSD_BOTTOM, PSD_TOP, RAIL_WIDTH,
+                    ROW_HEIGHT, RULES, SITE_WIDTH, TIE_HEIGHT, TIE_PSD, um)
 
 CONT = RULES["Cnt.a"]
 CONT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
@@ -110,7 +110,7 @@ def row_frame(canvas, width):
     canvas.box("Metal1", 0, -half_rail, width, half_rail)
     canvas.box("Metal1", 0, height - half_rail, width, height + half_rail)
     canvas.box("Activ", 0, -half_tie, width, half_tie)
-    canvas.box("pSD", -0.07, -0.18, width + 0.07, 0.18)
+    canvas.box("pSD", -0.07, -TIE_PSD, width + 0.07, TIE_PSD)
     canvas.box("Activ", 0, height - half_tie, width, height + half_tie)
     sites = int(round(width / SITE_WIDTH))
     for site in range(sites):
@@ -118,7 +118,7 @@ def row_frame(canvas, width):
         canvas.box("Cont", x - CONT / 2, -CONT / 2, x + CONT / 2, CONT / 2)
         canvas.box("Cont", x - CONT / 2, height - CONT / 2, x + CONT / 2, height + CONT / 2)
     canvas.box("NWell", -NWELL_SIDE, NWELL_BOTTOM, width + NWELL_SIDE, height + NWELL_TOP)
-    canvas.box("pSD", -0.07, 1.76, width + 0.07, height - half_tie - RULES["pSD.c1"])
+    canvas.box("pSD", -0.07, PSD_BOTTOM, width + 0.07, PSD_TOP)
     canvas.box("prBoundary", 0, 0, width, height)
     canvas.label("Metal1.text", "VSS", width / 2, 0)
     canvas.label("Metal1.text", "VDD", width / 2, height)
