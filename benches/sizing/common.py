@@ -24,6 +24,17 @@ CORNERS = {
 WORKERS = 4
 
 
+def width_arguments(description, corners):
+    """Command line of a run at one width pair."""
+    import argparse
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--w-n", type=float, required=True)
+    parser.add_argument("--w-p", type=float, required=True)
+    parser.add_argument("--corners", default=corners)
+    parser.add_argument("--out", required=True, help="run folder, under build/")
+    return parser.parse_args()
+
+
 def environment():
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT must point at the folder that holds ihp-sg13g2")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """A rising aggressor coupled into Q_N with Q = 1, PRE_B high and CLK low, for Q_N = c (old plan) and the cell."""
 
-import argparse
 from pathlib import Path
 
 import common
@@ -34,12 +33,7 @@ def deck(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--w-n", type=float, required=True)
-    parser.add_argument("--w-p", type=float, required=True)
-    parser.add_argument("--corners", default="typ,slow")
-    parser.add_argument("--out", required=True, help="run folder, under build/")
-    arguments = parser.parse_args()
+    arguments = common.width_arguments(__doc__, "typ,slow")
 
     # c floats while CLK is low, so in the old plan nothing restores Q_N until the next rising edge
     runs = []

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Preset state table of lo_tspc_dfsbp_1 on the schematic: PRE_B asserted and released at each CLK, D and b."""
 
-import argparse
 from pathlib import Path
 
 import common
@@ -84,12 +83,7 @@ def logic(value, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--w-n", type=float, required=True)
-    parser.add_argument("--w-p", type=float, required=True)
-    parser.add_argument("--corners", default="typ,slow,hot")
-    parser.add_argument("--out", required=True, help="run folder, under build/")
-    arguments = parser.parse_args()
+    arguments = common.width_arguments(__doc__, "typ,slow,hot")
     netlist = common.cell_netlist(arguments.w_n, arguments.w_p)
     stop = SET_EDGE + 3 * PERIOD
 
