@@ -12,6 +12,19 @@ their parameters as strings (`w_n = "0.5u"`, `ng = "1"`), as the kit's own PCell
 |---|---|---|
 | lo_tspc_dfsbp_1 | CLK D PRE_B Q Q_N | Q takes D at the rising CLK edge, and PRE_B low holds Q_N high (Q low) |
 
+lo_tspc_dfsbp_1 is 7.20 by 3.78 um (27.2 um2). Against the kit's static flip-flop with the same function and
+output drive, sg13g2_dfrbp_1:
+
+| figure, typical corner | lo_tspc_dfsbp_1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| area | 27.2 um2 | 52.6 um2 |
+| CLK to Q, rise / fall, 5 fF load | 125 / 134 ps | 200 / 181 ps |
+
+Our delays are from `signoff sim signoff/localclockcells.toml delays --corner typ` on the extracted layout
+(30 ps input ramps); the kit's are interpolated from its typical Liberty at its smallest input slew (18.6 ps)
+between the 1 fF and 23.4 fF loads. Unlike the kit's cell, ours is dynamic: it keeps its state only while the
+clock runs, so it is meant for clock dividers and counters that are always clocked, not for general registers.
+
 Every cell also has VDD and VSS on Metal1 rails, and sits on the kit's CoreSite (3.78 um high, 0.48 um pitch),
 so it abuts the kit's sg13g2_stdcell cells in every flip. The ranges and corner sets of each cell's parameters
 are in `cells/CELL/params.toml`.
@@ -54,3 +67,15 @@ make signoff
 runs `signoff run signoff/localclockcells.toml` on the library and `signoff run signoff/pcells.toml` on every
 listed parameter set. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, each with its reason, and those items are still open.
+
+The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original) and logic
+pass for lo_tspc_dfsbp_1, while Liberty, its arcs, the routed Gray counter and the rows of cells not yet drawn
+are open. The parameter-set run ends SIGNOFF PASS.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/preset.rst | how the preset of the TSPC flip-flop works, with its state table |
+| doc/sizing_lo_tspc_dfsbp_1.rst | the schematic sizing run of lo_tspc_dfsbp_1 |
+| doc/design_review.rst | the review findings and the test or run that covers each |
