@@ -144,3 +144,8 @@ What this does not cover
   not leakage (0.018 uA with them, 0.004 uA without). A per-state figure can come out slightly negative,
   where p1, lifted above VDD by the clock, discharges into VDD.
 * The minimum clock frequency at hot was not run for these widths.
+* With CLK low and ``c`` high, ``c`` floats and shares its charge with n3 through MN5 once ``b`` is precharged:
+  it sits at 1.02 V at typ and 0.92 V at slow in the preset state runs (``benches/sizing/preset_states.py``).
+  The output inverter still reads it as high, but it is the first margin the fmin study has to look at. Putting
+  MN6 (CLK) above MN5 would isolate ``c`` in the low phase, at the cost of the shared ``b`` gate column of the
+  layout.
