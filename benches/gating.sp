@@ -1,10 +1,11 @@
-* lo_tspc_dfsbp_1 gating: D low, CLK at 1 GHz, PRE_B falls at 8.25 ns; Q and Q_N measured from 3 ns (first 3 cycles skipped for settling)
+* lo_tspc_dfsbp_1 gating: D low from 2 ns, CLK at 1 GHz, PRE_B falls at 8.25 ns; Q and Q_N measured from 3 ns
 .param tclk=1n tedge=30p tpre=8.25n tskip=3n tstop=15.75n
 
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 Vclk clk 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vd d 0 0
+* D = 1 for the first two edges proves that Q and Q_N are driven before the measured window
+Vd d 0 pwl(0 0 0.2n 0 {0.2n+tedge} {vdd} 2n {vdd} {2n+tedge} 0)
 Vpre pre_b 0 pwl(0 {vdd} {tpre} {vdd} {tpre+tedge} 0)
 
 * light and full load
@@ -29,7 +30,13 @@ Cqn_full qn_full 0 15f
 .meas tran qn_full_min min v(qn_full) from={tskip} to={tstop}
 .meas tran dev_frac_light param='max(max(abs(q_light_max), abs(q_light_min)), max(abs(vdd-qn_light_min), abs(qn_light_max-vdd)))/vdd'
 .meas tran dev_frac_full param='max(max(abs(q_full_max), abs(q_full_min)), max(abs(vdd-qn_full_min), abs(qn_full_max-vdd)))/vdd'
-.meas tran dev_frac param='max(dev_frac_light, dev_frac_full)'
+.meas tran q_light_high max v(q_light) from=1.8n to=2.4n
+.meas tran qn_light_low min v(qn_light) from=1.8n to=2.4n
+.meas tran q_full_high max v(q_full) from=1.8n to=2.4n
+.meas tran qn_full_low min v(qn_full) from=1.8n to=2.4n
+.meas tran driven param='min(min(q_light_high, q_full_high), vdd-max(qn_light_low, qn_full_low))/vdd'
+* an output that never reached its rail while D was high counts as the worst excursion
+.meas tran dev_frac param='driven > 0.9 ? max(dev_frac_light, dev_frac_full) : 1'
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 #!/bin/sh
 # Runs a bench deck of a cell on one of its parameter sets: usage on_set.sh DECK CELL SET_CELL
 set -eu
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 deck=$1
 cell=$2
 target=$3
@@ -15,5 +16,6 @@ run="$SIGNOFF_DIR/$(basename "$deck" .sp)_$target.sp"
 
 cd "$SIGNOFF_DIR"
 ngspice -b "$run" > "$run.log" 2>&1 || { cat "$run.log"; exit 1; }
-grep -q "^Error\|error:" "$run.log" && { cat "$run.log"; exit 1; }
+# a singular matrix means a node that nothing drives, as an open output gives
+grep -qi "^Error\|error:\|singular matrix" "$run.log" && { cat "$run.log"; exit 1; }
 sed -n 's/^\([a-z_0-9]*\) *= *\([-+0-9.eE]*\).*/\1 = \2/p' "$run.log"
