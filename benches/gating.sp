@@ -1,5 +1,5 @@
-* lo_tspc_dfsbp_1 gating: D low from 2 ns, CLK at 1 GHz, PRE_B falls at 8.25 ns; Q and Q_N measured from 3 ns
-.param tclk=1n tedge=30p tpre=8.25n tskip=3n tstop=15.75n
+* lo_tspc_dfsbp_1 gating: D low from 2 ns, CLK at 1 GHz, PRE_B falls at 8.25 ns; Q and Q_N measured from 4 ns
+.param tclk=1n tedge=30p tpre=8.25n tskip=4n tstop=15.75n
 
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0

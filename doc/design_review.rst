@@ -90,7 +90,7 @@ shortest run that would show it.
      - The plan put the floating stage-3 node on the Q_N pin. With CLK low and ``b`` precharged nothing drives
        it, so coupling from a routed neighbour moves it and it stays moved.
      - Held. Fixed: the stage-3 node is the internal net ``c``, Q is not ``c`` and Q_N is not Q, so both pins are
-       driven in both clock phases. Reviewed before drawing as C1 to C3 below.
+       driven in both clock phases. The change was then reviewed as C1 to C3 below.
      - The coupling run of the sizing record (5 fF to a rising neighbour, old and new netlist).
    * - S2
      - At each rising CLK edge with D low, the stage-3 pull-down conducts until ``b`` has discharged, so Q can
@@ -120,9 +120,9 @@ shortest run that would show it.
 Review of the buffered outputs
 ------------------------------
 
-The change of S1 was reviewed before it was drawn into the plan's other cells, in the same three passes as
-the first review, by reading, hand calculation and short ngspice runs on the schematic and on the netlist of
-``signoff extract``.
+The change of S1 was reviewed once, after it was drawn into lo_tspc_dfsbp_1 and before any other cell, by one
+reviewer taking the three passes of the first review in turn, by reading, hand calculation and short ngspice
+runs on the schematic and on the netlist of ``signoff extract``.
 
 .. list-table:: Buffered outputs
    :header-rows: 1

@@ -293,18 +293,12 @@ def test_on_set_without_deck_fails(tmp_path):
     assert not figures
 
 
+@pytest.mark.parametrize("how", ["unset", "empty"])
 @pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
-def test_on_set_without_environment_fails(tmp_path, name):
+def test_on_set_without_environment_fails(tmp_path, name, how):
+    settings = {"unset": [name]} if how == "unset" else {"empty": [name]}
     done, figures = on_set(tmp_path, "benches/preset_idd.sp", set_netlist("bench_preset.sp"),
-                           preset_params("clk1_d1", 1.0), unset=[name])
-    assert done.returncode != 0
-    assert not figures
-
-
-@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
-def test_on_set_with_empty_environment_fails(tmp_path, name):
-    done, figures = on_set(tmp_path, "benches/preset_idd.sp", set_netlist("bench_preset.sp"),
-                           preset_params("clk1_d1", 1.0), empty=[name])
+                           preset_params("clk1_d1", 1.0), **settings)
     assert done.returncode != 0
     assert not figures
 
