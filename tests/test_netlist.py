@@ -104,3 +104,17 @@ def test_cdl_device_not_in_params(case_cells):
 def test_params_device_not_in_cdl(case_cells):
     with pytest.raises(ValueError, match="MN3"):
         netlist.render("lo_case_missing_device")
+
+
+def test_netlister_imports_no_layout_code():
+    import ast
+    from pathlib import Path
+
+    source = Path(__file__).resolve().parent.parent / "localclockcells" / "netlist.py"
+    names = set()
+    for node in ast.walk(ast.parse(source.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            names.add((node.module or "").split(".")[0])
+        elif isinstance(node, ast.Import):
+            names.update(alias.name.split(".")[0] for alias in node.names)
+    assert not names & {"klayout", "pya", "primitives", "library"}, names
