@@ -35,6 +35,20 @@ def width_arguments(description, corners):
     return parser.parse_args()
 
 
+def dut(clock, data, preset, load):
+    """Supplies, the three input sources and the cell with its output loads, as deck lines."""
+    return [
+        "Vsup vdd 0 {vdd}",
+        "Vgnd vss 0 0",
+        f"Vclk clk 0 {clock}",
+        f"Vd d 0 {data}",
+        f"Vpre pre_b 0 {preset}",
+        "Xdut clk d pre_b q q_n vdd vss " + CELL,
+        f"Cq q 0 {load}",
+        f"Cqn q_n 0 {load}",
+    ]
+
+
 def environment():
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT must point at the folder that holds ihp-sg13g2")

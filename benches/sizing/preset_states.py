@@ -36,14 +36,7 @@ def steps(initial, changes):
 def deck(corner, name, d_points, pre_points, stop):
     return "\n".join([
         common.header(f"{common.CELL} preset states, {name}", corner),
-        "Vsup vdd 0 {vdd}",
-        "Vgnd vss 0 0",
-        f"Vclk clk 0 {common.pwl(clock(stop))}",
-        f"Vd d 0 {common.pwl(d_points)}",
-        f"Vpre pre_b 0 {common.pwl(pre_points)}",
-        "Xdut clk d pre_b q q_n vdd vss " + common.CELL,
-        "Cq q 0 5f",
-        "Cqn q_n 0 5f",
+        *common.dut(common.pwl(clock(stop)), common.pwl(d_points), common.pwl(pre_points), "5f"),
         f".tran 1p {stop:.6g} 0 10p",
         ".control",
         "set num_threads=1",

@@ -40,14 +40,8 @@ def pattern_deck(corner, period):
     step = min(10e-12, period / 50)
     return "\n".join([
         common.header(f"{common.CELL} D pattern at {1e-9 / period:.2f} GHz", corner),
-        "Vsup vdd 0 {vdd}",
-        "Vgnd vss 0 0",
-        f"Vclk clk 0 pulse(0 {{vdd}} {period:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})",
-        f"Vd d 0 {common.pwl(points)}",
-        f"Vpre pre_b 0 pwl(0 0 {period / 4:.6g} 0 {period / 4 + edge:.6g} {{vdd}})",
-        "Xdut clk d pre_b q q_n vdd vss " + common.CELL,
-        f"Cq q 0 {LOAD}",
-        f"Cqn q_n 0 {LOAD}",
+        *common.dut(f"pulse(0 {{vdd}} {period:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})",
+                    common.pwl(points), f"pwl(0 0 {period / 4:.6g} 0 {period / 4 + edge:.6g} {{vdd}})", LOAD),
         f".tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
         ".control",
         "set num_threads=1",
