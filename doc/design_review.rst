@@ -3,8 +3,7 @@ Design review
 
 "Design review of the first plan" records one review of the plan before any design work, by three reviewers
 who each hunted one kind of failure (ordinary operation; limits, errors and mode changes; budgets). Its
-findings R1 to R13 are listed below with
-the test or run that covers each, or the issue that will. A second review of the plan (cases S1 to S5) and a
+findings R1 to R13 are listed below with the test or run that covers each, or the issue that will. A second review of the plan (cases S1 to S5) and a
 review of the buffered outputs that S1 led to (C1 onwards) follow. "Open" names the issue that will cover a row,
 in the order the issues are taken.
 
