@@ -9,6 +9,7 @@ PYTHON = python3
 
 PACKAGE = $(wildcard localclockcells/*.py localclockcells/*/*.py)
 NETLISTER = localclockcells/netlist.py localclockcells/params.py localclockcells/tech.py
+LEFCUTS = localclockcells/lefcuts.py
 
 # [[set]] names of a cell's params.toml
 sets = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(s["name"] for s in tomllib.load(open(sys.argv[1], "rb"))["set"]))' cells/$(1)/params.toml)
@@ -40,11 +41,13 @@ build/gds/$(1).gds: cells/$(1)/$(1).py cells/$(1)/params.toml $(PACKAGE)
 	@mkdir -p $$(@D)
 	$(KLAYOUT) -zz -r cells/$(1)/$(1).py -rd out=$$@
 
-build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl lef/write_lef.tcl | check-pdk
+build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl lef/write_lef.tcl $(LEFCUTS) | check-pdk
 	@mkdir -p $$(@D)
 	HOME=$$$${HOME:-$(CURDIR)/build} CELL=$(1) GDS=$$< CDL=cells/$(1)/$(1).cdl LEF=$$@ \
 		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lef/write_lef.tcl > build/lef/$(1).log 2>&1 \
 		|| { cat build/lef/$(1).log; exit 1; }
+	$(PYTHON) -m localclockcells.lefcuts add $(1) $$< $$@
+	$(PYTHON) -m localclockcells.lefcuts check $(1) $$< $$@
 endef
 
 define pcell_rules

@@ -76,7 +76,7 @@ def test_pins(cell):
         assert f"DIRECTION {DIRECTIONS[kind.upper()]} ;" in block, name
         assert f"USE {uses.get(name, 'SIGNAL')} ;" in block, name
         layers = re.findall(r"LAYER (\S+) ;", block)
-        assert layers and set(layers) <= {"Metal1", "Metal2", "Metal3"}, f"{name} on {layers}"
+        assert layers and set(layers) <= {"Metal1", "Via1", "Metal2", "Via2", "Metal3"}, f"{name} on {layers}"
         assert re.search(r"RECT ", block), f"{name} has no rectangle"
 
 
