@@ -6,7 +6,9 @@ from pathlib import Path
 
 from .tech import RULES
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+# installed, the cells lie inside the package; in the repository, beside it
+PACKAGE = Path(__file__).resolve().parent
+CELLS = PACKAGE / "cells" if (PACKAGE / "cells").is_dir() else PACKAGE.parent / "cells"
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 NUMBER = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(meg|[fpnumk]?)\s*$")

@@ -1,9 +1,12 @@
 """lo_tspc_dfsbp_1 layout: three diffusion runs (stages 1 and 2, stage 3, output buffers)."""
 
-import os
 import sys
+from pathlib import Path
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+# run from the repository by klayout -zz, whose Python ignores PYTHONPATH
+ROOT = Path(__file__).resolve().parents[2]
+if (ROOT / "localclockcells" / "__init__.py").exists() and str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 from localclockcells.params import parse  # noqa: E402
 from localclockcells.primitives import (diffusion_contacts, mos_stack, poly_contact, row_frame,  # noqa: E402
