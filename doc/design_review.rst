@@ -151,3 +151,37 @@ runs on the schematic and on the netlist of ``signoff extract``.
      - Specify delays taken from the ``delays`` bench on the extracted netlist until Liberty exists.
      - Bench ``delays`` (typ: CLK to Q 125/134 ps rise/fall, CLK to Q_N 175/170 ps; slow: 201/215 and
        283/277 ps, at the default set); Liberty's specify range check once Liberty exists.
+
+Repairs of the first cell's views
+---------------------------------
+
+Two faults of what had landed with lo_tspc_dfsbp_1 were found by use rather than by review: one in a trial
+block routed by ORFS, one by installing the package as a new user would.
+
+.. list-table:: Repairs
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - F1
+     - The LEF lists none of the four Via1 cuts of lo_tspc_dfsbp_1 (CLK at x 1.80 and 4.67, PRE_B at x 0.54
+       and 4.255), because Magic's ``lef write`` gives metal only. In a routed ripple counter the router put
+       a Via1 on the CLK pin 0.07 um from the cell's own, a V1.b error of the kit's DRC that the router could
+       not see.
+     - After Magic, the LEF step copies every cut of the GDS (Via1 to TopVia2) into the LEF, as port geometry
+       of the pin whose metal it joins or as OBS, and checks the result. The committed LEF now lists the four
+       cuts in the CLK and PRE_B ports.
+     - ``make lef`` (``localclockcells.lefcuts check``); tests/test_lefcuts.py, which also fails the LEF as
+       committed before the fix; signoff's ``lef`` and ``rebuilt``. Open: the routed block itself (issue 12).
+   * - F2
+     - The wheel held the package code but no cell, and the installed library looked for ``cells/`` beside
+       site-packages, so ``import localclockcells`` failed with FileNotFoundError.
+     - ``cells/`` is installed as ``localclockcells/cells`` (package-dir in pyproject.toml), the library finds
+       it inside the package when installed and beside it in the repository, and an autorun macro registers
+       the library in the KLayout application.
+     - tests/test_wheel.py: builds the wheel offline, installs it into a new virtual environment and places
+       every cell at its default and one other set; the same test applied with
+       tests/faults/old_package_layout.patch fails.

@@ -29,6 +29,30 @@ Every cell also has VDD and VSS on Metal1 rails, and sits on the kit's CoreSite 
 so it abuts the kit's sg13g2_stdcell cells in every flip. The ranges and corner sets of each cell's parameters
 are in `cells/CELL/params.toml`.
 
+## Installing the PCells
+
+The package installs with pip from the repository (or from a wheel that `pip wheel .` builds), and carries every
+cell's layout script, parameter sets, CDL, LEF and Verilog:
+
+```
+python3 -m pip install .
+```
+
+Importing `localclockcells` in any Python that has klayout.db registers the library. In the KLayout application,
+the autorun macro `localclockcells/klayout/pymacros/localclockcells.lym` does the import at start-up, in the same way
+as the kit's own PCell libraries are loaded. KLayout finds the macro through `KLAYOUT_PATH`, which replaces the
+default `~/.klayout`, so both are given:
+
+```
+export KLAYOUT_PATH="$HOME/.klayout:$(python3 -c 'import localclockcells, os; print(os.path.dirname(localclockcells.__file__))')/klayout"
+klayout -e
+```
+
+The macro appends the folder that holds the package to KLayout's own Python path, so an install made with
+another Python than KLayout's is found too (the package is pure Python and needs 3.11 or newer). The cells then
+appear in the library browser under `localclockcells`, and Instance places them with their parameters. To use the
+repository itself without installing, point `KLAYOUT_PATH` at its `localclockcells/klayout` folder.
+
 ## Building and testing
 
 Two commands do all set-up, from the repository root with `PDK_ROOT` naming the folder that holds ihp-sg13g2:
@@ -42,6 +66,9 @@ make test
 (`build/pcells/`) and every LEF (`build/lef/`), then prints a table of the cells with their width, height and area.
 `make test` runs the pytest suite in `tests/`, which also measures the built GDS, so it builds first.
 
+Magic writes the metal of the pins and obstructions but no cut layer, so the LEF step then copies every Via1
+(and higher) cut of the GDS into the LEF, as port geometry of its pin or as OBS, and checks the result
+(`python -m localclockcells.lefcuts check`). A router that does not see our vias places its own too close to them.
 A changed layout gives a new LEF under `build/lef/`. `make lef-update` copies it over the committed
 `cells/CELL/CELL.lef`, which signoff and the place-and-route flow read.
 
@@ -53,7 +80,7 @@ A changed layout gives a new LEF under `build/lef/`. `make lef-update` copies it
 | Magic | writing the LEF abstracts |
 | ngspice | simulating the benches |
 | signoff | DRC, LVS, extraction, LEF, abutment and model checks |
-| Python 3.11 or newer, pytest, GNU make | the build and the tests |
+| Python 3.11 or newer, pytest, wheel, GNU make | the build and the tests (one test builds and installs the wheel) |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`, and the Makefile exports `PDK=ihp-sg13g2` for the simulations.
 `.ci/run` installs the Debian and Python packages that the build uses, and runs everything CI runs.
