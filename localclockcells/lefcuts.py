@@ -157,7 +157,6 @@ def add(text, cell, cuts):
     lines = text.splitlines()
     out = []
     owner = None
-    inside = False
     for line in lines:
         words = line.split()
         if words[:1] == ["PIN"] and len(words) == 2:
@@ -181,12 +180,9 @@ def add(text, cell, cuts):
                 out.append(f"      LAYER {name} ;")
                 out.extend(rect_line(box) for box in boxes)
             out.append("  END")
-        inside = inside or words == ["MACRO", cell]
         out.append(line)
     if extra:
         raise LefError(f"no place in the LEF for the cuts of {sorted(extra)}")
-    if not inside:
-        raise LefError(f"no MACRO {cell} in the LEF")
     return "\n".join(out) + "\n"
 
 
