@@ -154,32 +154,36 @@ def add(text, cell, cuts):
         for box in sorted(cuts.get(name, []), key=lambda box: (box.left, box.bottom)):
             extra.setdefault(owner_of(shapes, name, box), {}).setdefault(name, []).append(box)
 
-    lines = text.splitlines()
+    def geometry(owner):
+        lines = []
+        for name, boxes in extra.pop(owner, {}).items():
+            lines.append(f"      LAYER {name} ;")
+            lines.extend(rect_line(box) for box in boxes)
+        return lines
+
     out = []
+    inside = False
     owner = None
-    for line in lines:
+    for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["PIN"] and len(words) == 2:
+        if words == ["MACRO", cell]:
+            inside = True
+        elif not inside:
+            pass
+        elif words[:1] == ["PIN"] and len(words) == 2:
             owner = words[1]
         elif words == ["OBS"]:
             owner = "OBS"
-        elif words == ["END"] and owner not in (None, "OBS"):
-            for name, boxes in extra.pop(owner, {}).items():
-                out.append(f"      LAYER {name} ;")
-                out.extend(rect_line(box) for box in boxes)
-        elif words == ["END"] and owner == "OBS":
-            for name, boxes in extra.pop("OBS", {}).items():
-                out.append(f"      LAYER {name} ;")
-                out.extend(rect_line(box) for box in boxes)
+        elif words == ["END"] and owner is not None:
+            out.extend(geometry(owner))
+            if owner == "OBS":
+                owner = None
+        elif words == ["END", owner]:
             owner = None
-        elif words[:1] == ["END"] and len(words) == 2 and words[1] == owner:
-            owner = None
-        elif words == ["END", cell] and "OBS" in extra:
-            out.append("  OBS")
-            for name, boxes in extra.pop("OBS").items():
-                out.append(f"      LAYER {name} ;")
-                out.extend(rect_line(box) for box in boxes)
-            out.append("  END")
+        elif words == ["END", cell]:
+            if "OBS" in extra:
+                out.extend(["  OBS", *geometry("OBS"), "  END"])
+            inside = False
         out.append(line)
     if extra:
         raise LefError(f"no place in the LEF for the cuts of {sorted(extra)}")

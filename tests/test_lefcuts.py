@@ -168,3 +168,11 @@ def test_command_fails_on_a_missing_lef(tmp_path, capsys):
     gds = write_gds(tmp_path / "case.gds", {(19, 0): CUTS["Via1"]})
     assert lefcuts.main(["check", "lo_case", str(gds), str(tmp_path / "missing.lef")]) == 1
     assert "lefcuts check" in capsys.readouterr().err
+
+
+def test_add_leaves_other_macros_alone():
+    other = "MACRO lo_other\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0.200 0.500 0.500 1.000 ;\n" \
+            "    END\n  END A\nEND lo_other\n"
+    text = lefcuts.add(other + lef(pin_cuts="", obs_cuts=""), "lo_case", CUTS)
+    assert lefcuts.read_macro(text, "lo_other") == {"A": {"Metal1": [db.Box(200, 500, 500, 1000)]}}
+    assert lefcuts.check(text, "lo_case", CUTS) == []

@@ -5,11 +5,12 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 import zipfile
 from pathlib import Path
 
 import pytest
+
+from localclockcells.params import CellParams
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("pyproject.toml", "README.md", "localclockcells", "cells")
@@ -40,13 +41,9 @@ def cells():
 
 
 def sets(cell):
-    """The default set and the first other listed set of a cell, merged with the defaults."""
-    data = tomllib.loads((ROOT / "cells" / cell / "params.toml").read_text())
-    default = {key: value for key, value in data["set"][0].items() if key != "name"}
-    chosen = {"default": default}
-    for entry in data["set"][1:2]:
-        chosen[entry["name"]] = {**default, **{key: value for key, value in entry.items() if key != "name"}}
-    return chosen
+    """The default set and the first other listed set of a cell."""
+    params = CellParams.of(cell)
+    return {entry["name"]: params.set(entry["name"]) for entry in params.sets[:2]}
 
 
 def run(command, cwd, env):
@@ -126,7 +123,8 @@ def test_installed_library_draws_every_cell(installed):
             box = top.dbbox()
             proxy, shapes, drawn = result["cells"][f"{cell}/{name}"]
             assert proxy
-            assert shapes > 100 and shapes == sum(top.shapes(index).size() for index in layout.layer_indexes()), f"{cell}/{name}"
+            expected = sum(top.shapes(index).size() for index in layout.layer_indexes())
+            assert shapes > 100 and shapes == expected, f"{cell}/{name}"
             assert drawn == pytest.approx([box.left, box.bottom, box.right, box.top], abs=1e-6), f"{cell}/{name}"
 
 
