@@ -1,4 +1,4 @@
-CELLS = lo_tspc_dfsbp_1
+CELLS = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1
 
 export PDK = ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -20,7 +20,9 @@ in the order the issues are taken.
      - Three preset devices: MP3 pulls ``a`` high, MN1 opens the D pull-down, MP6 holds the stage-3 node.
        State table in "Preset of the TSPC flip-flop".
      - ``preset`` bench and row ``preset_leakage`` (slow, hot) in signoff/localclockcells.toml, and rows
-       ``preset_SET`` of every parameter set in signoff/pcells.toml. Open: the Liberty leakage state
+       ``preset_SET`` of every parameter set in signoff/pcells.toml; rows ``preset_leakage_mtspc`` and
+       ``preset_leakage_div2`` for the other two cells (lo_tspc_div2_1 has its own deck, PRE_B low at both
+       CLK levels with D = 1 inside). Open: the Liberty leakage state
        PRE_B = 0, D = 1, CLK = 1 (issue 4); logic vectors that release PRE_B at CLK high with D = 1 (issue 5).
    * - R2
      - A counter clocked near fmin loses state in its slowest bits.
@@ -58,7 +60,8 @@ in the order the issues are taken.
    * - R10
      - The dividers do not toggle at 5 GHz loaded.
      - Size both cores for 1.5 fF per node with divider loads.
-     - Open: issue 3.
+     - The schematic toggle runs of "Sizing of the dividers" (lo_tspc_div2_1: 6.00 GHz typ, 3.75 GHz slow,
+       run div2_drawn). Open: the toggle bench on the extracted netlist (issue 11).
    * - R11
      - A 40% converter duty breaks the loaded divider.
      - Duty held to 45 to 55%; chain bench.
@@ -138,7 +141,8 @@ runs on the schematic and on the netlist of ``signoff extract``.
        node). The buffers are not the cause: the plan's netlist fails at 3 GHz typ too.
      - Size the divider core for R10 before lo_tspc_div2_1 is drawn, with room for wider stage-2 and stage-3
        devices.
-     - Open: the toggle bench and the divider sizing record (issue 3).
+     - lo_tspc_div2_1 was sized for it with D from ``c`` (review C4 below). Open: the toggle bench
+       (issue 11).
    * - C2
      - MP5 and MP6 share their drain contact column, so the planned fault "preset contact cut" would remove the
        whole stage-3 pull-up and fail every logic vector, not the preset ones.
@@ -151,6 +155,64 @@ runs on the schematic and on the netlist of ``signoff extract``.
      - Specify delays taken from the ``delays`` bench on the extracted netlist until Liberty exists.
      - Bench ``delays`` (typ: CLK to Q 125/134 ps rise/fall, CLK to Q_N 175/170 ps; slow: 201/215 and
        283/277 ps, at the default set); Liberty's specify range check once Liberty exists.
+
+Review of the divider feedback
+------------------------------
+
+The plan feeds Q_N back to D inside lo_tspc_div2_1. The sizing runs showed that this loop (CLK, ``c``, Q,
+Q_N, ``a``) stays below 5 GHz at typ however the widths are chosen, and we proposed to take D from ``c``
+instead (C4). Before layout one reviewer took the three passes of the first review in turn on the
+schematic, with ngspice runs on a scratch copy of the cell at an early sizing. Its runs lie in
+build/review_c4 of the working copy and were not committed; the table gives their figures.
+
+.. list-table:: Divider feedback
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - C4a
+     - Scored on 45% duty alone, the early sizing looked like 5.4 GHz at typ; over 45, 50 and 55% it gives
+       4.875 GHz typ and 3.125 GHz slow, since at 55% the short low phase lifts ``a`` only to 0.57 V.
+     - Sizing scored on the worst duty, with the stage-1 PMOS and the precharge PMOS widened.
+     - Run div2_drawn of "Sizing of the dividers": 6.00 GHz typ and 3.75 GHz slow over the three duties.
+   * - C4b
+     - With CLK held high at hot, ``p1`` shares its charge onto ``a`` through MP2 once ``c`` has fallen, ``b``
+       leaks and ``c`` climbs to 0.61 V within 5 ns. The divider with D from Q_N fails the same way.
+     - Put MP1 (CLK) next to ``a`` and MP2 (D) at VDD. In the review's runs ``c`` then stays at 0.01 V and the
+       state holds through 400 ns phases, with the rate unchanged or better.
+     - Open: not drawn. The stage-1 order is the same in all three cells, and the fmin bench (issue 11)
+       must measure it before the order is changed in every cell.
+   * - C4c
+     - A 600 ps CLK ramp at hot breaks the divider, since ``c`` falls while MP1 still conducts.
+     - The C4b swap clears it; otherwise a CLK max_transition in Liberty.
+     - Open: Liberty (issues 4 and 5).
+   * - C4d
+     - A cell with Q_N equal to Q passes the toggle judgement, which looks at Q only.
+     - The toggle bench also checks that Q_N is the complement of Q before each edge and that Q is low while
+       PRE_B is held.
+     - Open: the toggle bench (issue 11).
+   * - C4e
+     - At its passing rates ``c`` swings only 0.15 to 0.95 V; the output inverters restore Q.
+     - Report the swing of ``c`` with the rate.
+     - Open: the toggle bench (issue 11).
+   * - C4f
+     - With a stopped clock at hot ``c`` drifts and drives stage 1, so the supply current rises to 3.4 uA
+       after 100 ns (0.49 uA with D from Q_N).
+     - None for function; the datasheet takes its stopped-clock current from this state.
+     - Open: the datasheets.
+   * - C4g
+     - PRE_B to Q is 7 to 20 ps slower with CLK low.
+     - MP6 may be widened if the preset time matters.
+     - Bench ``delays_div2``: PRE_B to Q 179 ps at typ extracted.
+   * - C4h to C4m
+     - Cleared: the race at the rising edge (``b`` is at 10% 67 to 106 ps before ``a`` crosses half), extra
+       load on the pins, preset assert and release at each CLK level, power-up, lower grid points and 100 ps
+       edges, and the CLK pin load (5.7 to 5.8 fF at that sizing, the same with either feedback).
+     - None.
+     - The review's runs.
 
 Repairs of the first cell's views
 ---------------------------------

@@ -23,6 +23,12 @@ def render(cell, set_name="default", name=None, given=None):
             widths[device] = (values[role], values["ng"])
     for device, base in params.devices.get("drive", {}).items():
         widths[device] = (parse("w_n", base) * values["drive"], values["drive"])
+    # fixed sizes: a finger width, or [finger width, fingers]
+    for device, size in params.devices.get("fixed", {}).items():
+        finger, fingers = (size, 1) if isinstance(size, str) else size
+        if not isinstance(fingers, int) or fingers < 1:
+            raise ValueError(f"{cell}: fixed size of {device} needs a whole number of fingers, not {fingers!r}")
+        widths[device] = (parse("w_n", finger) * fingers, fingers)
 
     lines = []
     seen = set()

@@ -23,6 +23,7 @@ GRID = 0.005
 RULES = {
     "Act.a": 0.15,   # Activ width
     "Act.b": 0.21,   # Activ space
+    "Act.c": 0.23,   # Activ extension past a gate, drain or source side
     "Gat.a": 0.13,   # GatPoly width
     "Gat.b": 0.18,   # GatPoly space
     "Gat.c": 0.18,   # GatPoly extension over Activ

@@ -200,6 +200,12 @@ DECKS = [
     pytest.param("gating.sp", "bench_gating.sp", gating_params(), ["dev_frac"], id="gating"),
     pytest.param("delays.sp", "bench_delays.sp", delay_params(30, 30, 30, 30, 30, 30), list(DELAYS), id="delays"),
 ]
+DIVIDER_DECKS = [
+    pytest.param("preset_idd_div2.sp", "bench_div2_preset.sp", {"current_clk1": 1.0, "current_clk0": 2.0, "edge_cap": 0},
+                 ["idd_ua"], id="preset_div2"),
+    pytest.param("delays_div2.sp", "bench_div2_delays.sp", delay_params(30, 30, 30, 30, 30, 30), list(DELAYS),
+                 id="delays_div2"),
+]
 
 
 def assert_no_figure(run, figures):
@@ -209,14 +215,14 @@ def assert_no_figure(run, figures):
         assert run.figures.get(figure) is None, figure
 
 
-@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS)
+@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS + DIVIDER_DECKS)
 def test_good_stand_in_runs_clean(tmp_path, deck, stand_in, params, figures):
     run = bench(tmp_path, deck, stand_in, params)
     for figure in figures:
         run.figure(figure)
 
 
-@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS)
+@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS + DIVIDER_DECKS)
 def test_no_cell_fails(tmp_path, deck, stand_in, params, figures):
     assert_no_figure(bench(tmp_path, deck, None, params), figures)
 
@@ -226,12 +232,18 @@ def test_missing_port_fails(tmp_path, deck, stand_in, params, figures):
     assert_no_figure(bench(tmp_path, deck, "bench_no_vss.sp", params), figures)
 
 
-@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS)
+@pytest.mark.parametrize("deck, stand_in, params, figures", DIVIDER_DECKS)
+def test_divider_missing_port_fails(tmp_path, deck, stand_in, params, figures):
+    assert_no_figure(bench(tmp_path, deck, "bench_div2_no_vss.sp", params), figures)
+
+
+@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS + DIVIDER_DECKS)
 def test_aborted_transient_fails(tmp_path, deck, stand_in, params, figures):
-    assert_no_figure(bench(tmp_path, deck, "bench_runaway.sp", params), figures)
+    runaway = "bench_div2_runaway.sp" if "div2" in deck else "bench_runaway.sp"
+    assert_no_figure(bench(tmp_path, deck, runaway, params), figures)
 
 
-@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS)
+@pytest.mark.parametrize("deck, stand_in, params, figures", DECKS + DIVIDER_DECKS)
 def test_missing_vdd_fails(tmp_path, deck, stand_in, params, figures):
     assert_no_figure(bench(tmp_path, deck, stand_in, params, vdd=None), figures)
 
@@ -320,3 +332,35 @@ def test_on_set_failed_simulation_fails(tmp_path, deck, netlist):
 def test_on_set_open_q_fails(tmp_path):
     done, _ = on_set(tmp_path, "benches/gating.sp", set_netlist("bench_open_q.sp"))
     assert done.returncode != 0
+
+
+# the divider's decks
+
+@pytest.mark.parametrize("largest, verdict", [(5.05, "fail"), (4.95, "pass")])
+@pytest.mark.parametrize("worst", ["clk1", "clk0"])
+def test_divider_preset_takes_largest_state(tmp_path, worst, largest, verdict):
+    params = {"current_clk1": 1.0, "current_clk0": 1.0, "edge_cap": 0}
+    params[f"current_{worst}"] = largest
+    run = bench(tmp_path, "preset_idd_div2.sp", "bench_div2_preset.sp", params)
+
+    for state in ("clk1", "clk0"):
+        assert run.figure(f"idd_{state}_ua") == pytest.approx(params[f"current_{state}"], rel=1e-4), state
+    assert run.figure("idd_ua") == pytest.approx(largest, rel=1e-4)
+    assert run.verdict("idd_ua", PRESET_MAX) == verdict
+
+
+def test_divider_preset_windows_hold_no_edge(tmp_path):
+    params = {"current_clk1": 4.0, "current_clk0": 3.0, "edge_cap": "20f"}
+    run = bench(tmp_path, "preset_idd_div2.sp", "bench_div2_preset.sp", params)
+    assert run.figure("idd_ua") == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("params", [
+    pytest.param(delay_params(30, 30, 30, 30, 30, 30), id="equal"),
+    pytest.param(delay_params(40, 25, 33, 47, 18, 61), id="q-rise-slow-qn-fall-slow"),
+    pytest.param(delay_params(20, 45, 52, 28, 61, 18), id="q-fall-slow-qn-rise-slow"),
+])
+def test_divider_delays_read_own_edges(tmp_path, params):
+    run = bench(tmp_path, "delays_div2.sp", "bench_div2_delays.sp", params)
+    for figure, delay in DELAYS.items():
+        assert run.figure(figure) == pytest.approx(params[delay], abs=0.1), figure

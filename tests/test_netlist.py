@@ -118,3 +118,31 @@ def test_netlister_imports_no_layout_code():
         elif isinstance(node, ast.Import):
             names.update(alias.name.split(".")[0] for alias in node.names)
     assert not names & {"klayout", "pya", "primitives", "library"}, names
+
+
+# fixed sizes of the divider
+
+DIVIDER = "lo_tspc_div2_1"
+
+
+def test_divider_default_equals_committed_cdl():
+    committed = (ROOT / "cells" / DIVIDER / f"{DIVIDER}.cdl").read_bytes()
+    assert netlist.render(DIVIDER).encode() == committed
+
+
+@pytest.mark.parametrize("set_name", ["narrow", "long"])
+def test_divider_fixed_devices_keep_width_and_fingers(set_name):
+    text = netlist.render(DIVIDER, set_name)
+    found = devices(text)
+    assert found["MP5"][1]["w"] == "1.2u" and found["MP5"][1]["ng"] == "2"
+    assert found["MN7"][1]["w"] == "1.48u" and found["MN7"][1]["ng"] == "2"
+    assert found["MN5A"][1]["w"] == "0.4u" and found["MN5A"][1]["ng"] == "1"
+    length = "0.18u" if set_name == "long" else "0.13u"
+    assert {sizes["l"] for _, sizes in found.values()} == {length}
+    if set_name == "narrow":
+        assert found["MN3A"][1]["w"] == "0.3u" and found["MP1A"][1]["w"] == "0.3u"
+
+
+def test_fixed_device_without_fingers_fails(case_cells):
+    with pytest.raises(ValueError, match="MN2"):
+        netlist.render("lo_case_fixed_bad")

@@ -11,16 +11,19 @@ their parameters as strings (`w_n = "0.5u"`, `ng = "1"`), as the kit's own PCell
 | cell | signal pins | function |
 |---|---|---|
 | lo_tspc_dfsbp_1 | CLK D PRE_B Q Q_N | Q takes D at the rising CLK edge, and PRE_B low holds Q_N high (Q low) |
+| lo_mtspc_dfsbp_1 | CLK D PRE_B Q Q_N | as lo_tspc_dfsbp_1, with the MTSPC PMOS that stops node b from being recharged while D is low |
+| lo_tspc_div2_1 | CLK PRE_B Q Q_N | Q toggles at each rising CLK edge, and PRE_B low holds Q_N high (Q low) |
 
-lo_tspc_dfsbp_1 is 7.20 by 3.78 um (27.2 um2). Against the kit's static flip-flop with the same function and
-output drive, sg13g2_dfrbp_1:
+Against the kit's static flip-flop with the same function and output drive, sg13g2_dfrbp_1:
 
-| figure, typical corner | lo_tspc_dfsbp_1 | sg13g2_dfrbp_1 |
-|---|---|---|
-| area | 27.2 um2 | 52.6 um2 |
-| CLK to Q, rise / fall, 5 fF load | 125 / 134 ps | 200 / 181 ps |
+| figure, typical corner | lo_tspc_dfsbp_1 | lo_mtspc_dfsbp_1 | lo_tspc_div2_1 | sg13g2_dfrbp_1 |
+|---|---|---|---|---|
+| size | 7.20 x 3.78 um | 7.68 x 3.78 um | 9.60 x 3.78 um | 13.92 x 3.78 um |
+| area | 27.2 um2 | 29.0 um2 | 36.3 um2 | 52.6 um2 |
+| CLK to Q, rise / fall, 5 fF load | 125 / 134 ps | 111 / 120 ps | 110 / 109 ps | 200 / 181 ps |
 
-Our delays are from `signoff sim signoff/localclockcells.toml delays --corner typ` on the extracted layout
+Our delays are from `signoff sim signoff/localclockcells.toml delays --corner typ` (and `delays_mtspc`,
+`delays_div2`) on the extracted layout
 (30 ps input ramps); the kit's are interpolated from its typical Liberty at its smallest input slew (18.6 ps)
 between the 1 fF and 23.4 fF loads. Unlike the kit's cell, ours is dynamic: it keeps its state only while the
 clock runs, so it is meant for clock dividers and counters that are always clocked, not for general registers.
@@ -105,4 +108,5 @@ are open. The parameter-set run ends SIGNOFF PASS.
 |---|---|
 | doc/preset.rst | how the preset of the TSPC flip-flop works, with its state table |
 | doc/sizing_lo_tspc_dfsbp_1.rst | the schematic sizing run of lo_tspc_dfsbp_1 |
+| doc/sizing_dividers.rst | the toggle sizing of lo_tspc_div2_1 and lo_mtspc_dfsbp_1, and why the divider takes D from c |
 | doc/design_review.rst | the review findings and the test or run that covers each |
