@@ -161,8 +161,9 @@ Review of the divider feedback
 
 The plan feeds Q_N back to D inside lo_tspc_div2_1. The sizing runs showed that this loop (CLK, ``c``, Q,
 Q_N, ``a``) stays below 5 GHz at typ however the widths are chosen, and we proposed to take D from ``c``
-instead (C4). Before layout one reviewer took the three passes of the first review in turn on the
-schematic, with ngspice runs on a scratch copy of the cell at an early sizing. Its runs lie in
+instead (C4). One reviewer took the three passes of the first review in turn on the schematic, with
+ngspice runs on a scratch copy of the cell at an early sizing. The review started before the layout and
+reported while it was being drawn, so C4b below reached the layout too late and stays open. Its runs lie in
 build/review_c4 of the working copy and were not committed; the table gives their figures.
 
 .. list-table:: Divider feedback

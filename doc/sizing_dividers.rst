@@ -42,7 +42,7 @@ not kept).
 
 We take D from ``c`` instead, the stage-3 node that Q_N buffers. It carries the same logic value, and the
 loop shrinks to CLK, ``c`` and ``a``, so the rate no longer depends on what the user hangs on Q_N. The
-change was reviewed before layout (review C4 in "Design review"). With D from ``c``, the widths that set the
+change was reviewed on the schematic while the layout was being drawn (review C4 in "Design review"). With D from ``c``, the widths that set the
 rate are the stage-1 PMOS (``a`` must rise within the low phase after ``c`` falls), the stage-2 NMOS (``b``
 must fall within the high phase), the precharge PMOS MP4 and the stage-3 devices, while a lighter ``c``
 (small MN2, MP6 and MP3) helps both. Scored at 45% duty alone the search reached 6.25 GHz, but the
