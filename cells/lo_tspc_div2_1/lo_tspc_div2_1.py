@@ -63,7 +63,7 @@ def draw(canvas, values, params):
     width = site_width(x["d14"] + 0.255)
     row_frame(canvas, width)
 
-    # device of each gate column: (NMOS, PMOS), each (device, gate net) or None
+    # device under each gate column, NMOS and PMOS, or None
     columns = {
         "g0": (None, "MP6"), "g1": ("MN1", "MP3"), "g2": ("MN2", "MP2A"), "g3": ("MN4A", "MP1A"),
         "g4": ("MN3A", "MP1B"), "g5": ("MN3B", "MP2B"), "g6": ("MN4B", None), "g7": ("MN6A", "MP4"),
@@ -71,7 +71,7 @@ def draw(canvas, values, params):
         "g12": ("MN7", "MP7"), "g13": ("MN8", "MP8"), "g14": ("MN8", "MP8"),
     }
 
-    # diffusion runs: NMOS dL..d14 from d0, PMOS dL..d5 and d6..d14 (d9 to d10 without a gate)
+    # diffusion runs: NMOS d0..d14, PMOS dL..d5 and d6..d14 (d9 to d10 without a gate)
     n_run = ["d0", "g1", "d1", "g2", "d2", "g3", "d3", "g4", "d4", "g5", "d5", "g6", "d6", "g7", "d7", "g8",
              "d8", "g9", "d9", "g10", "d10", "g11", "d11", "g12", "d12", "g13", "d13", "g14", "d14"]
     p_runs = [["dL", "g0", "d0", "g1", "d1", "g2", "d2", "g3", "d3", "g4", "d4", "g5", "d5"],
