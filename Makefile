@@ -10,6 +10,18 @@ PYTHON = python3
 PACKAGE = $(wildcard localclockcells/*.py localclockcells/*/*.py)
 NETLISTER = localclockcells/netlist.py localclockcells/params.py localclockcells/tech.py
 LEFCUTS = localclockcells/lefcuts.py
+CHAR = $(wildcard char/*.py) signoff/localclockcells.limits.toml
+
+# characterised cells of each corner, and the Liberty file each corner writes
+CHARACTERISED_typ = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1
+LIBNAME_typ = localclockcells_typ_1p20V_25C
+LIBNAME_slow = localclockcells_slow_1p08V_125C
+LIBNAME_hot = localclockcells_fast_1p32V_125C
+CORNERS = $(foreach corner,typ slow hot,$(if $(CHARACTERISED_$(corner)),$(corner)))
+LIBS = $(foreach corner,$(CORNERS),build/lib/$(LIBNAME_$(corner)).lib)
+
+# ngspice processes at once; each runs one table on one thread
+JOBS ?= $(shell nproc)
 
 # [[set]] names of a cell's params.toml
 sets = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(s["name"] for s in tomllib.load(open(sys.argv[1], "rb"))["set"]))' cells/$(1)/params.toml)
@@ -18,10 +30,10 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 PCELLS = $(foreach cell,$(CELLS),$(foreach set,$(call sets,$(cell)),build/pcells/$(cell)__$(set)))
 
-.PHONY: all gds pcells lef lef-update test signoff clean check-pdk
+.PHONY: all gds pcells lef lef-update lib lib-update char test signoff clean check-pdk
 .DELETE_ON_ERROR:
 
-all: gds pcells lef
+all: gds pcells lef lib
 	@printf '%-24s %9s %9s %10s\n' cell "width um" "height um" "area um2"
 	@for cell in $(CELLS); do \
 		awk -v cell=$$cell '$$1 == "SIZE" { printf "%-24s %9.2f %9.2f %10.4f\n", cell, $$2, $$4, $$2 * $$4 }' build/lef/$$cell.lef; \
@@ -30,6 +42,7 @@ all: gds pcells lef
 gds: $(GDS)
 pcells: $(PCELLS:%=%.gds) $(PCELLS:%=%.cdl)
 lef: $(LEF)
+lib: $(LIBS)
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: export PDK_ROOT, the folder that holds ihp-sg13g2" >&2; exit 1; }
@@ -48,6 +61,21 @@ build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl lef/write_lef.tcl $(L
 		|| { cat build/lef/$(1).log; exit 1; }
 	$(PYTHON) -m localclockcells.lefcuts add $(1) $$< $$@
 	$(PYTHON) -m localclockcells.lefcuts check $(1) $$< $$@
+
+# signoff extract writes the netlist only when lvs matches, so a cell is never characterised on a bad layout
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
+	@rm -f $$@
+	signoff extract signoff/localclockcells.toml $(1)
+endef
+
+define char_rules
+build/char/$(2)/$(1).json: build/extracted/$(1).spice cells/$(1)/char.toml $(CHAR)
+	$(PYTHON) -m char $(1) $(2) --jobs $(JOBS)
+endef
+
+define lib_rules
+build/lib/$(LIBNAME_$(1)).lib: $(CHARACTERISED_$(1):%=build/char/$(1)/%.json) $(foreach cell,$(CHARACTERISED_$(1)),cells/$(cell)/$(cell).lef) $(CHAR)
+	$(PYTHON) -m char.liberty $(1) $(CHARACTERISED_$(1)) -o $$@
 endef
 
 define pcell_rules
@@ -60,10 +88,21 @@ build/pcells/$(1)__$(2).cdl: cells/$(1)/$(1).cdl cells/$(1)/params.toml $(NETLIS
 endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(CHARACTERISED_$(corner)),$(eval $(call char_rules,$(cell),$(corner)))))
+$(foreach corner,$(CORNERS),$(eval $(call lib_rules,$(corner))))
 $(foreach cell,$(CELLS),$(foreach set,$(call sets,$(cell)),$(eval $(call pcell_rules,$(cell),$(set)))))
 
 lef-update: lef
 	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef && echo "cells/$$cell/$$cell.lef"; done
+
+lib-update: lib
+	@mkdir -p lib
+	@for lib in $(LIBS); do cp $$lib lib/ && echo "lib/$$(basename $$lib)"; done
+
+# one cell at one corner, whether or not the corner's Liberty lists it yet: make char CELL=... CORNER=...
+char: build/extracted/$(CELL).spice
+	@test -n "$(CELL)" || { echo "give CELL=... and CORNER=..." >&2; exit 1; }
+	$(PYTHON) -m char $(CELL) $(CORNER) --jobs $(JOBS)
 
 # pytest exits 5 when it collects nothing, which must fail too
 test: all

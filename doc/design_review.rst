@@ -22,8 +22,9 @@ in the order the issues are taken.
      - ``preset`` bench and row ``preset_leakage`` (slow, hot) in signoff/localclockcells.toml, and rows
        ``preset_SET`` of every parameter set in signoff/pcells.toml; rows ``preset_leakage_mtspc`` and
        ``preset_leakage_div2`` for the other two cells (lo_tspc_div2_1 has its own deck, PRE_B low at both
-       CLK levels with D = 1 inside). Open: the Liberty leakage state
-       PRE_B = 0, D = 1, CLK = 1 (issue 4); logic vectors that release PRE_B at CLK high with D = 1 (issue 5).
+       CLK levels with D = 1 inside). The typical Liberty lists the leakage state ``CLK&D&!PRE_B`` (233 pW for
+       lo_tspc_dfsbp_1, 251 pW for lo_mtspc_dfsbp_1), and signoff's ``arcs`` compares it with ngspice
+       ("Characterisation"). Open: logic vectors that release PRE_B at CLK high with D = 1 (issue 5).
    * - R2
      - A counter clocked near fmin loses state in its slowest bits.
      - Lowest counter input frequency is 64 times the largest hot fmin; fmin bound 20 MHz.
@@ -52,11 +53,15 @@ in the order the issues are taken.
    * - R8
      - Characterisation with the kit's grids costs more than CI has.
      - 5x5 and 3x3 tables, bracketed bisection, one ngspice process per table.
-     - Open: issues 4 and 5.
+     - ``char/`` as "Characterisation" describes it. ``make char`` prints the CPU-minutes: lo_tspc_dfsbp_1 at
+       typ 5.34 and lo_mtspc_dfsbp_1 5.70 (``make lib``, 8 workers), and the 2-core run there. Open: every cell
+       at three corners inside 60 CPU-minutes (issue 5).
    * - R9
      - The characteriser item is too large for one session.
      - Split into one cell at one corner, then all.
-     - Open: issues 4 and 5.
+     - Issue 4 built the characteriser on lo_tspc_dfsbp_1 at typ (``make char CELL=lo_tspc_dfsbp_1
+       CORNER=typ``) and added lo_mtspc_dfsbp_1 at typ, which needed no change. Open: the divider and the slow
+       and hot corners (issue 5).
    * - R10
      - The dividers do not toggle at 5 GHz loaded.
      - Size both cores for 1.5 fF per node with divider loads.
@@ -104,9 +109,11 @@ shortest run that would show it.
    * - S3
      - Liberty offers the dynamic flip-flops to synthesis as small ordinary flip-flops, which lose state on a
        stopped clock.
-     - Not built yet. Every dynamic cell's Liberty gets ``dont_use : true`` and its datasheet states fmin and
-       the loss of state on a stopped clock.
-     - The pending row of the Liberty view (issue 4).
+     - Every dynamic cell's Liberty gets ``dont_use : true`` and its datasheet states fmin and the loss of
+       state on a stopped clock.
+     - ``char/liberty.py`` writes ``dont_use : true`` in every cell group, and
+       ``tests/test_char.py::test_every_cell_is_dont_use`` checks every committed Liberty file. Open: the
+       datasheets.
    * - S4
      - An fmin bench with D held steady misses the worst leakage case, D changing just after the edge.
      - Held. In a hold run of the review below (extracted netlist, hot, CLK held high, D falling 200 ps after
@@ -154,7 +161,9 @@ runs on the schematic and on the netlist of ``signoff extract``.
        extracted ones.
      - Specify delays taken from the ``delays`` bench on the extracted netlist until Liberty exists.
      - Bench ``delays`` (typ: CLK to Q 125/134 ps rise/fall, CLK to Q_N 175/170 ps; slow: 201/215 and
-       283/277 ps, at the default set); Liberty's specify range check once Liberty exists.
+       283/277 ps, at the default set). The specify blocks of lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1 are now
+       written by ``char/specify.py`` from the typical Liberty, and signoff's ``liberty`` check holds them to
+       its tables (item ``specify``); tests/test_specify.py holds the committed models to the generator.
 
 Review of the divider feedback
 ------------------------------
@@ -189,7 +198,9 @@ build/review_c4 of the working copy and were not committed; the table gives thei
    * - C4c
      - A 600 ps CLK ramp at hot breaks the divider, since ``c`` falls while MP1 still conducts.
      - The C4b swap clears it; otherwise a CLK max_transition in Liberty.
-     - Open: Liberty (issues 4 and 5).
+     - Every input pin of the typical Liberty has ``max_transition`` 0.4 ns, the slowest slew characterised,
+       and both flip-flops work there at typ. Open: the divider, and the hot corner where the ramp was seen
+       (issue 5).
    * - C4d
      - A cell with Q_N equal to Q passes the toggle judgement, which looks at Q only.
      - The toggle bench also checks that Q_N is the complement of Q before each edge and that Q is low while

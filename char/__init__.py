@@ -1,0 +1,1 @@
+"""Characteriser of the localclockcells flip-flops and dividers, and its Liberty writer."""

@@ -1,0 +1,291 @@
+Characterisation
+================
+
+Our Liberty comes from ngspice runs on the netlist that ``signoff extract`` writes for each cell
+(``build/extracted/CELL.spice``, C-only, with the schematic's net names). ``signoff extract`` runs the layout
+against the schematic first and writes no netlist when they do not match, so a cell whose lvs fails is never
+characterised. The characteriser is ``char/``: ``python3 -m char CELL CORNER`` runs every table of one cell at one
+corner into ``build/char/CORNER/CELL.json``, and ``python3 -m char.liberty CORNER CELL...`` writes one library from
+those results. The Makefile wraps both::
+
+    make char CELL=lo_tspc_dfsbp_1 CORNER=typ    # one cell at one corner, prints the CPU-minutes
+    make lib                                     # build/lib/*.lib for the cells each corner lists
+    make lib-update                              # copies them to lib/, which signoff reads
+
+The corner's models, supply and temperature come from the locked limits (``signoff/localclockcells.limits.toml``),
+and the simulator options are those of signoff's own arcs decks, so both simulate alike. Thresholds are the kit's:
+delays at 50% of VDD, slews from 20 to 80%. Every input is a straight ramp, so a ramp of slew ``s`` lasts
+``s / 0.6``.
+
+The grid
+--------
+
+Delay, slew and output energy tables are 5x5, constraint tables 3x3, and pulse widths have three points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - index
+     - values
+   * - input slew (ns)
+     - 0.02, 0.05, 0.1, 0.2, 0.4
+   * - output load (pF)
+     - 0.001, 0.004, 0.01, 0.02, 0.04
+   * - constraint and pulse slews (ns)
+     - 0.02, 0.1, 0.4
+
+The slews are those of a clock net in a block, from a strong local driver (20 ps) to a long net (400 ps), and the
+loads run from one clock pin of our own dividers (about 4 fF) to a short routed net with a few pins. Every input pin
+gets ``max_transition`` 0.4 ns and every output ``max_capacitance`` 0.04 pF, the edges of what was characterised.
+We did not extrapolate: a slower clock edge at a dynamic cell can turn on the clocked PMOS and NMOS of one stage
+together (review C4c), and the tables show that the cell still works at 0.4 ns.
+
+How a table runs
+----------------
+
+One ngspice process runs a whole table. Each point changes parameters with ``alterparam`` and ``reset`` and runs
+its transient, the deck sets ``set num_threads=1``, and each table has its own run folder under
+``build/char/CORNER/CELL/``. Tables run side by side, ``JOBS`` at a time (the number of cores by default). The
+decks print their figures on lines that start with ``@``, and ``char/tables.py`` reads them. Any ngspice error
+line, a measurement that failed, a number that does not parse or a missing point fails the whole cell.
+
+Every deck follows the same timeline. PRE_B is released at 0.3 ns, the first clock edge at 1 ns stores the starting
+value, CLK falls at 2.5 ns, the side inputs take their levels at 3 ns, and the edge under test comes at 5 ns. All
+inputs other than the one under test have 20 ps slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - table
+     - what it measures
+   * - CLK to Q, CLK to Q_N
+     - Q rises at the first edge and falls at the edge at 5 ns (D falls at 3 ns). Only the measured output is
+       loaded. Delay, and output slew of both senses.
+   * - PRE_B to Q, PRE_B to Q_N
+     - PRE_B falls at 5 ns with Q high, at each static CLK and D. Liberty takes, at each point, the slowest side
+       state and the slew of that same run. At typ the slowest is CLK = 1, D = 0 everywhere: with CLK high and
+       ``b`` still precharged, the stage-3 pull-down fights the preset PMOS until ``b`` discharges.
+   * - output energy
+     - As CLK to Q, with both outputs loaded. The energy drawn from VDD over each output event, less leakage and
+       less the C V\ :sup:`2` of the output that the event pulls up. Liberty holds it on Q, related to CLK.
+   * - setup, hold
+     - D moves at 5 ns less or more the searched time, once rising and once falling.
+   * - recovery, removal
+     - PRE_B rises at 5 ns less or more the searched time, with D high.
+   * - pulse widths
+     - A high and a low CLK pulse that must store 1 and store 0, and a low PRE_B pulse at each static CLK and D.
+       Liberty takes the worst of the stored values and side states.
+   * - input pins
+     - Each input rises at 5 ns and falls 0.9 ns later in every static state where no output moves. The mean
+       over the states gives the pin's internal energy (a table over slew) and its capacitance, taken as the
+       charge the source delivers during its ramp over VDD.
+   * - leakage
+     - A transient reaches each static state, and a DC solution started from its node voltages (``.nodeset``)
+       gives the power of all sources.
+
+The constraints
+~~~~~~~~~~~~~~~
+
+A constraint or pulse width is found by bisection on one time, where more time always passes. A try passes when,
+by the push-out deadline, Q has crossed half of VDD towards the value it must store and it holds beyond 90% (or
+under 10%) of VDD at 6.1 ns. The deadline is the clock edge plus 1.1 times the delay of a reference run with the
+data far from the edge, so a push-out of up to 10% still passes. Removal passes when Q never rises above 10% of VDD
+after the edge. The result is the least passing time.
+
+The first point of a table is searched over a wide bracket (-300 to 500 ps, or 10 to 600 ps for a pulse) in
+nine steps. Every later point is next to the one before (the points of a 3x3 table are taken row by row, turning at
+the end of each row), and its bracket is that result plus and minus 25 ps and a quarter of the slew change, in five
+steps. A pulse must outlast more of a slower ramp, so its bracket reaches 1.2 times the slew change upwards. A
+pulse narrower than its ramps becomes a triangle that turns back at its middle. The ends of a bracket are only
+simulated when every step went the same way, and a point needs a pass and a fail among its tries: a bracket with no
+crossing, or a pass below a fail, fails the cell instead of giving a value at the bracket's edge.
+
+Leakage states
+~~~~~~~~~~~~~~
+
+The states are every static level of CLK, D and PRE_B, eight for a flip-flop, among them PRE_B = 0, D = 1,
+CLK = 1 (review R1). They name no output value. With the clock stopped the stored value is only charge on a
+dynamic node, and the DC solution from either value was the same to four digits in our runs, so a ``when`` with
+Q in it would claim a state that the cell does not keep.
+
+Every dynamic cell is ``dont_use : true`` (second review, case 3), so synthesis and the resizer never pick it.
+The Gray counter instantiates our cells by name.
+
+Results at the typical corner
+-----------------------------
+
+``make lib`` on the typical corner (tt, 1.20 V, 25 C) characterised lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1 into
+``lib/localclockcells_typ_1p20V_25C.lib``, and ``signoff run signoff/localclockcells.toml --only
+logic,liberty,arcs`` passed every item of both cells. The kit's static flip-flop with the same outputs is given
+beside them from its own typical Liberty, at its nearest grid point (0.0186 ns, 0.001 pF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure, 0.02 ns input slew
+     - lo_tspc_dfsbp_1
+     - lo_mtspc_dfsbp_1
+     - sg13g2_dfrbp_1
+   * - CLK to Q rise / fall, 1 fF (ps)
+     - 110 / 122
+     - 97 / 109
+     - 190 / 172
+   * - setup, D rise / fall (ps)
+     - 44 / 88
+     - 142 / 97
+     - 112 / 115
+   * - hold, D rise / fall (ps)
+     - 19 / -44
+     - 16 / -47
+     - -56 / -32
+   * - recovery / removal of PRE_B or RESET_B (ps)
+     - 44 / 0
+     - 141 / 2
+     - 120 / -103
+   * - least CLK high / low pulse (ps)
+     - 81 / 91
+     - 66 / 98
+     - 112 / 131
+   * - pin capacitance CLK / D (fF)
+     - 4.08 / 1.70
+     - 4.53 / 2.02
+     - 2.80 / 1.55
+   * - mean leakage (pW)
+     - 481
+     - 5911
+     - 567
+
+Both dynamic cells are faster from the clock than the kit's static cell and half its area, at a higher clock
+load. MTSPC needs more setup for a rising D and more recovery, because node b is precharged only after ``a``
+has fallen (through MP9), and a preset taken with a clock edge leaves b discharged.
+
+MTSPC's mean leakage comes from one state. With CLK stopped high and D high, the DC solution leaves b at 0.93 V
+(MP4 is off, MP9 on and nothing holds b), which turns the stage-3 pull-down fully on and the stage-3 PMOS weakly
+on, and the cell draws 45 nA. TSPC draws 1.4 nA in that state. The state is reached only when the clock stops for
+longer than the dynamic nodes hold, which these cells do not allow anyway (fmin study, issue 11), so we list it
+but changed nothing.
+
+
+Cost
+----
+
+``make char`` prints the CPU time of its ngspice processes, and ``build/char/CORNER/CELL.json`` keeps it per
+table. On 8 cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - tables
+     - CPU-minutes
+     - wall time
+   * - lo_tspc_dfsbp_1, typ, ``make lib`` (8 workers)
+     - 25
+     - 5.34
+     - 45 s
+   * - lo_mtspc_dfsbp_1, typ, ``make lib`` (8 workers)
+     - 25
+     - 5.70
+     - 47 s
+   * - lo_tspc_dfsbp_1, typ, ``taskset -c 0,1 make char ... JOBS=2``
+     - 25
+     - 5.56
+     - 168 s
+
+One transient of about 6 ns costs 0.3 to 0.4 s of CPU, most of it in the PSP model evaluation, and a cell takes
+about a thousand of them. Of the 334 CPU-seconds of the 2-core run, setup and hold took 82, the pulse widths 73,
+the preset delays (four side states at every point) 69, recovery and removal 55, the clock delays 25, the input
+pins 18, the output energy 9 and leakage 2. Three flip-flops at three corners come to about 50 CPU-minutes, inside the 60 that the
+whole library may take (review R8), but with little room for the converters.
+
+Hand check of CLK to Q_N
+------------------------
+
+The last stage of the CLK to Q_N path in lo_tspc_dfsbp_1 is the inverter MN8/MP8 (0.74 um NMOS and 1.12 um
+PMOS at l = 0.13 um) driven by Q. Nothing hangs on Q_N but the table's load and the inverter's own
+parasitics, so the way the Q_N tables grow with load can be worked out by hand from the two devices alone.
+``tests/test_char_hand.py`` does that and compares the result with the typical Liberty
+(``lib/localclockcells_typ_1p20V_25C.lib``, written by ``make lib`` on the typical corner, tt models at
+1.2 V and 25 C).
+
+Slope against load
+~~~~~~~~~~~~~~~~~~
+
+At the two largest loads (20 and 40 fF) the Q_N edge lasts 1.8 to 6 times as long as the edge of Q, so
+each added femtofarad is charged or discharged by one device whose gate is already at the rail. For such a
+step input the output needs C times the integral of dV / I_D(V) to swing from one level to another, where
+I_D is the drain current at \|V_GS\| = VDD with the output at V. The slope of the table against load is
+that integral. The 50% delay of the falling edge takes the NMOS over an output of 0.6 to 1.2 V, the rising
+edge takes the PMOS over 0 to 0.6 V, and the 20% to 80% transitions take 0.24 to 0.96 V. The test gets I_D
+from one ngspice DC sweep of both devices with the kit's ``mos_tt`` models.
+
+We did not use ln 2 times VDD / I_on. A linear resistor of VDD / I_on would give 2.87 kohm for the NMOS,
+30% above the table, because the device is a current source over most of the swing. The constant-current
+limit VDD / (2 I_on) gives 2.07 kohm, 6% low. The integral lies between the two because the current drops
+as V_DS falls. The on-currents are 290.0 uA for the NMOS and 236.7 uA for the PMOS.
+
+The finite edge of Q, the current through the opposing device while Q moves, and the charge coupled
+through the gate overlap all shift the delay by an amount that hardly depends on the load, so they enter
+the slope only through the part of the Q_N edge that overlaps the Q edge. We allow 10% for them. That is
+tight enough to tell the edges apart, since the PMOS figure is 26% above the NMOS figure for the delay and
+35% above it for the transition, and a factor of 2 in either direction fails by far. The test also checks
+that each table misses the other edge's hand figure and misses its own figure doubled or halved.
+
+Intrinsic delay
+~~~~~~~~~~~~~~~
+
+The intrinsic term is the NMOS slope above times the capacitance of Q_N without load. The test sums it
+from the extracted netlist (``build/extracted/lo_tspc_dfsbp_1.spice``). The drain junctions come from the
+AD and PD of the two devices on Q_N (X13 for MN8 and X2 for MP8), with a capacitance per area and per
+perimeter that a small ngspice measurement gives. Off devices with stepped AD and PD have their drains
+pulled from 1.2 to 0.6 V, and the difference in the charge they draw is divided by the step and by the
+swing, so the figures are averages over the swing of the falling edge. Gate-edge junction and overlap
+capacitance depend on W only and drop out of the differences, so they are not counted. The wiring is the
+sum of the Cw capacitors on Q_N, with the one to Q counted twice because Q swings the other way.
+
+==================================  ===========  ===========
+part of Q_N                          NMOS          PMOS
+==================================  ===========  ===========
+junction per area (fF/um^2)          0.762         0.784
+junction per perimeter (fF/um)       0.0207        0.0310
+drain junction (fF)                  0.339         0.548
+==================================  ===========  ===========
+
+The wiring adds 0.477 fF (Cw23 to Q twice, Cw27 to VDD, Cw28 to VSS and Cw29 to c), so Q_N carries
+1.365 fF of its own and the intrinsic term is 2.99 ps.
+
+The CLK to Q_N delay at the smallest load holds the whole path from CLK through b, c and Q, so the test
+compares only the share of the last stage. That share is the Q_N fall delay at 1 fF and 0.02 ns input slew
+(131.9 ps) less the CLK to Q rise delay extrapolated to no external load (106.2 ps), which leaves 25.7 ps.
+The hand figure for it is the NMOS slope times 1.365 fF plus the 1 fF load, which gives 5.2 ps. A tolerance
+of 30% would cover the junction and wiring estimate, but the stage misses by a factor of five and the test
+is kept as a listed miss. We reran the recorded deck once with Q probed. Q crosses half VDD at 105.5 ps,
+so the share is 26.4 ps, close to the extrapolation. Q_N first rises 53 mV above VDD through the overlap
+capacitance and only starts to fall once Q is past 0.9 V, so at this load the stage follows the 38 ps
+rise of Q, which a step-input model cannot describe.
+
+Results
+~~~~~~~
+
+The hand figures come from ``tests/test_char_hand.py``. The characterised figures are those of ``make lib``
+on the typical corner at the smallest input slew (0.02 ns), and the slopes at the other four slews lie
+within 0.5% of them. Slopes are in ps/fF, which is kohm.
+
+==============================  =====  =======  =====  ============================================
+figure                          hand   Liberty  ratio  test
+==============================  =====  =======  =====  ============================================
+cell_fall slope, 20 to 40 fF    2.191  2.209    1.008  ``test_load_slope_meets_hand[cell_fall]``
+cell_rise slope, 20 to 40 fF    2.752  2.767    1.005  ``test_load_slope_meets_hand[cell_rise]``
+fall_transition slope           2.968  2.935    0.989  ``test_load_slope_meets_hand[fall_transition]``
+rise_transition slope           3.996  4.009    1.003  ``test_load_slope_meets_hand[rise_transition]``
+Q to Q_N share of cell_fall at  5.18   25.7     4.96   ``test_intrinsic_delay_meets_hand``, listed
+1 fF (ps)                                              miss
+==============================  =====  =======  =====  ============================================
+
+Against the hand figure of the other edge the same tables give ratios of 0.803 (cell_fall), 1.263
+(cell_rise), 0.734 (fall_transition) and 1.351 (rise_transition), all outside 10%
+(``test_load_slope_of_other_edge_misses``).

@@ -66,7 +66,8 @@ make test
 ```
 
 `make` builds every cell's GDS (`build/gds/`), every listed parameter set as its own GDS and CDL
-(`build/pcells/`) and every LEF (`build/lef/`), then prints a table of the cells with their width, height and area.
+(`build/pcells/`), every LEF (`build/lef/`) and the Liberty of every characterised corner (`build/lib/`), then
+prints a table of the cells with their width, height and area.
 `make test` runs the pytest suite in `tests/`, which also measures the built GDS, so it builds first.
 
 Magic writes the metal of the pins and obstructions but no cut layer, so the LEF step then copies every Via1
@@ -75,13 +76,31 @@ Magic writes the metal of the pins and obstructions but no cut layer, so the LEF
 A changed layout gives a new LEF under `build/lef/`. `make lef-update` copies it over the committed
 `cells/CELL/CELL.lef`, which signoff and the place-and-route flow read.
 
+## Liberty
+
+`lib/` holds the Liberty files, one a corner, which `char/` makes from our own ngspice runs on the netlist that
+`signoff extract` writes for each cell (so only after the cell's layout matches its schematic):
+
+```
+make char CELL=lo_tspc_dfsbp_1 CORNER=typ    # one cell at one corner; prints the CPU-minutes it used
+make lib                                     # build/lib/, every cell each corner lists in the Makefile
+make lib-update                              # copies build/lib/ to lib/
+```
+
+Today `lib/localclockcells_typ_1p20V_25C.lib` holds lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1. Every cell is
+`dont_use`, because a dynamic flip-flop keeps its state only while its clock runs. The specify blocks of the
+Verilog models are written from the typical Liberty by
+`python3 -m char.specify lib/localclockcells_typ_1p20V_25C.lib CELL...`. doc/characterisation.rst describes the
+runs, their figures and their cost.
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | KLayout, with its Python module (`pip install klayout`) | drawing the cells and reading the GDS in tests |
 | Magic | writing the LEF abstracts |
-| ngspice | simulating the benches |
+| ngspice | simulating the benches and characterising the cells |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | reading the Liberty and the Verilog models back in the tests |
 | signoff | DRC, LVS, extraction, LEF, abutment and model checks |
 | Python 3.11 or newer, pytest, wheel, GNU make | the build and the tests (one test builds and installs the wheel) |
 
@@ -99,8 +118,9 @@ listed parameter set. Only a run whose last line is SIGNOFF PASS is signed off. 
 everything that failed is listed in `signoff/pending`, each with its reason, and those items are still open.
 
 The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original) and logic
-pass for lo_tspc_dfsbp_1, while Liberty, its arcs, the routed Gray counter and the rows of cells not yet drawn
-are open. The parameter-set run ends SIGNOFF PASS.
+pass for the three drawn cells, and liberty and arcs pass at the typical corner for lo_tspc_dfsbp_1 and
+lo_mtspc_dfsbp_1. The divider's Liberty, the slow and hot corners, the routed Gray counter and the rows of cells
+not yet drawn are open. The parameter-set run ends SIGNOFF PASS.
 
 ## Documents
 
@@ -109,4 +129,5 @@ are open. The parameter-set run ends SIGNOFF PASS.
 | doc/preset.rst | how the preset of the TSPC flip-flop works, with its state table |
 | doc/sizing_lo_tspc_dfsbp_1.rst | the schematic sizing run of lo_tspc_dfsbp_1 |
 | doc/sizing_dividers.rst | the toggle sizing of lo_tspc_div2_1 and lo_mtspc_dfsbp_1, and why the divider takes D from c |
+| doc/characterisation.rst | how `char/` characterises a cell, the typical figures beside the kit's flip-flop, and its cost |
 | doc/design_review.rst | the review findings and the test or run that covers each |
