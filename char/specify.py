@@ -143,6 +143,11 @@ def read_liberty(path):
         text = path.read_text()
     except OSError as error:
         raise CharError(f"cannot read the Liberty file {path}: {error.strerror}") from None
+    return parse_liberty(text, path)
+
+
+def parse_liberty(text, path):
+    """The library group of Liberty text; path names it in messages."""
     top = Group("", [], 1)
     Reader(text, path).body(top, top=True)
     libraries = top.children("library")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from char import liberty, sim, tables
+from char import liberty, sim, specify, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "char"
@@ -445,26 +445,19 @@ def test_lef_without_size_fails(tmp_path, monkeypatch):
 
 # ---- every dynamic cell is kept from synthesis
 
-def cell_groups(text):
-    """(name, body) of each cell group, by brace depth."""
-    found = []
-    for match in re.finditer(r"^\s*cell\s*\(\s*(\w+)\s*\)\s*\{", text, re.MULTILINE):
-        depth, at = 1, match.end()
-        while depth:
-            depth += {"{": 1, "}": -1}.get(text[at], 0)
-            at += 1
-        found.append((match.group(1), text[match.end():at]))
-    return found
+def dont_use(text, name):
+    """Whether each cell group of Liberty text says dont_use : true, by cell name."""
+    cells = specify.parse_liberty(text, name).children("cell")
+    assert cells
+    return {cell.name(): cell.attributes.get("dont_use") == "true" for cell in cells}
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
 def test_every_cell_is_dont_use(path):
-    groups = cell_groups(path.read_text())
-    assert groups
-    for name, body in groups:
-        assert re.search(r"^\s*dont_use\s*:\s*true\s*;", body, re.MULTILINE), f"{name} in {path.name}"
+    kept = dont_use(path.read_text(), path.name)
+    assert all(kept.values()), kept
 
 
 def test_cell_without_dont_use_is_seen():
     text = LIBRARY.read_text().replace("dont_use : true;", "", 1)
-    assert not all(re.search(r"dont_use\s*:\s*true", body) for _, body in cell_groups(text))
+    assert not all(dont_use(text, LIBRARY.name).values())

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from char import specify
+from char.sim import CharError
+
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "localclockcells_typ_1p20V_25C.lib"
 NETLIST = ROOT / "build" / "extracted" / "lo_tspc_dfsbp_1.spice"
@@ -102,59 +105,26 @@ def finite(word):
     return value
 
 
-# Liberty
+# Liberty, through the reader of char/specify.py
 
-def group(text, head, start=0):
-    """Body and end of the first group from start whose header matches head."""
-    match = re.compile(head + r"\s*\{").search(text, start)
-    if not match:
-        raise HandError(f"no group {head!r}")
-    depth = 1
-    for position in range(match.end(), len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.end():position], position + 1
-    raise HandError(f"group {head!r} is not closed")
-
-
-def attribute(text, name):
-    match = re.search(rf"\b{name}\s*:\s*([^;]+);", text)
-    if not match:
-        raise HandError(f"no attribute {name}")
-    return match.group(1).strip().strip('"')
-
-
-def index(body, name):
-    match = re.search(rf"\b{name}\s*\(\s*\"([^\"]*)\"\s*\)", body)
-    if not match:
-        raise HandError(f"no {name}")
-    values = [finite(word) for word in match.group(1).split(",")]
-    if any(later <= earlier for earlier, later in zip(values, values[1:])):
-        raise HandError(f"{name} is not ascending: {values}")
-    return values
+def library(text):
+    try:
+        return specify.parse_liberty(text, LIBERTY.name)
+    except CharError as error:
+        raise HandError(str(error)) from None
 
 
 def table(text, cell, pin, related, kind):
-    """index_1, index_2 and rows of one timing table of the pin."""
-    cell_body, _ = group(text, rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)")
-    pin_body, _ = group(cell_body, rf"\bpin\s*\(\s*\"?{pin}\"?\s*\)")
-    position = 0
-    while True:
-        timing, position = group(pin_body, r"\btiming\s*\(\s*\)", position)
-        if attribute(timing, "related_pin") == related:
-            break
-    body, _ = group(timing, rf"\b{kind}\s*\([^)]*\)")
-    slews, loads = index(body, "index_1"), index(body, "index_2")
-    match = re.search(r"\bvalues\s*\((.*?)\)\s*;", body, re.DOTALL)
-    if not match:
-        raise HandError(f"{pin} {kind} has no values")
-    rows = [[finite(word) for word in row.split(",")] for row in re.findall(r'"([^"]*)"', match.group(1))]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise HandError(f"{pin} {kind} values do not fill {len(slews)} x {len(loads)}")
-    return slews, loads, rows
+    """index_1, index_2 and rows of one rising_edge table of the pin."""
+    try:
+        found = specify.Cell(library(text), cell, LIBERTY.name).table(pin, "rising_edge", related, kind)
+    except CharError as error:
+        raise HandError(str(error)) from None
+    slews, loads = [float(x) for x in found.index_1], [float(x) for x in found.index_2 or []]
+    for name, values in (("index_1", slews), ("index_2", loads)):
+        if len(values) < 2 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise HandError(f"{pin} {kind} {name} is not ascending: {values}")
+    return slews, loads, [[float(x) for x in row] for row in found.rows]
 
 
 def slopes(slews, loads, rows):
@@ -303,7 +273,8 @@ def liberty():
 
 @pytest.fixture(scope="module")
 def corner(liberty):
-    return finite(attribute(liberty, "nom_voltage")), finite(attribute(liberty, "nom_temperature"))
+    attributes = library(liberty).attributes
+    return finite(attributes["nom_voltage"]), finite(attributes["nom_temperature"])
 
 
 @pytest.fixture(scope="module")
