@@ -13,7 +13,9 @@ LEFCUTS = localclockcells/lefcuts.py
 CHAR = $(wildcard char/*.py) signoff/localclockcells.limits.toml
 
 # characterised cells of each corner, and the Liberty file each corner writes
-CHARACTERISED_typ = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1
+CHARACTERISED_typ = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1
+CHARACTERISED_slow = $(CHARACTERISED_typ)
+CHARACTERISED_hot = $(CHARACTERISED_typ)
 LIBNAME_typ = localclockcells_typ_1p20V_25C
 LIBNAME_slow = localclockcells_slow_1p08V_125C
 LIBNAME_hot = localclockcells_fast_1p32V_125C

@@ -17,11 +17,30 @@ LOADS = [0.001, 0.004, 0.01, 0.02, 0.04]
 CONSTRAINT_SLEWS = [0.02, 0.1, 0.4]
 
 
+def description_of(name):
+    return tomllib.loads((sim.ROOT / "cells" / name / "char.toml").read_text())
+
+
 def cell_of(name, netlist):
-    description = tomllib.loads((sim.ROOT / "cells" / name / "char.toml").read_text())
+    description = description_of(name)
     return tables.Cell(name=name, ports=sim.subckt_ports(netlist, name), clock=description["clock"],
                        preset=description["preset"], outputs=description["outputs"],
                        data=description.get("data", ""))
+
+
+def grid_of(name):
+    """The library's grid, or the input slews that the cell's char.toml narrows it to."""
+    description = description_of(name)
+    slews = description.get("slews", SLEWS)
+    constraint_slews = description.get("constraint_slews", CONSTRAINT_SLEWS)
+    for key, values, count in (("slews", slews, len(SLEWS)), ("constraint_slews", constraint_slews,
+                                                              len(CONSTRAINT_SLEWS))):
+        if (len(values) != count or any(not isinstance(value, (int, float)) or value <= 0 for value in values)
+                or values != sorted(set(values))):
+            raise sim.CharError(f"cells/{name}/char.toml: {key} must be {count} rising slews in ns, not {values}")
+    if max(constraint_slews) > max(slews):
+        raise sim.CharError(f"cells/{name}/char.toml: constraint_slews reach past the largest of slews")
+    return tables.Grid(list(slews), LOADS, list(constraint_slews))
 
 
 def plan(cell, setting, netlist, grid):
@@ -56,7 +75,10 @@ def main():
     if not netlist.is_file():
         sys.exit(f"no extracted netlist {netlist}: run signoff extract first, which writes one only once lvs passes")
     setting = sim.corner(args.corner)
-    grid = tables.Grid(SLEWS, LOADS, CONSTRAINT_SLEWS)
+    try:
+        grid = grid_of(args.cell)
+    except sim.CharError as error:
+        sys.exit(str(error))
     cell = cell_of(args.cell, netlist)
     folder = Path(args.out) / args.corner / args.cell
     todo = plan(cell, setting, netlist, grid)
@@ -106,4 +128,5 @@ def main():
         sys.exit(1)
 
 
-main()
+if __name__ == "__main__":
+    main()

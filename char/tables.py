@@ -17,8 +17,12 @@ SIDE = 3.0e-9
 EDGE = 5.0e-9
 STOP = 6.2e-9
 PIN_STOP = 7.0e-9
-# where the judged output must have settled
+# where the output of a delay table must have settled
 SETTLED = 6.1e-9
+# A value stored in a search must still stand this long after the edge. Held marginally, it decays within a few
+# ns while CLK stays high (at hot D falling 26 ps before the edge gives Q at 6.1 ns and loses it by 8 ns).
+HELD = EDGE + 2.5e-9
+SEARCH_STOP = HELD + 0.1e-9
 # the searched time never moves an edge past the side inputs
 REACH = 0.8e-9
 
@@ -31,6 +35,8 @@ STEPS = 5
 MARGIN = 25e-12
 MARGIN_PER_SLEW = 0.25
 PULSE_PER_SLEW = 1.2
+# moves of a bracket that holds no crossing
+SHIFTS = 3
 
 
 @dataclass
@@ -125,6 +131,11 @@ def fraction(setting, share):
 QUIET = (0.6e-9, 0.95e-9)
 
 
+def settled_first(grid):
+    """Where the first event of a delay table must have settled: before CLK starts to fall at the slowest slew."""
+    return FIRST_FALL - max(grid.slews) * 1e-9 / 1.2 - 20e-12
+
+
 def energy_windows(slew, grid):
     """Where each output event draws its energy; the first ends before CLK starts to fall at the slowest slew."""
     half = slew * 1e-9 / 1.2
@@ -161,7 +172,10 @@ def delay_table(cell, setting, netlist, grid, output, energy=False):
                 for share in (20, 50, 80):
                     control.append(f"meas tran {tag}{share} when v({out})={fraction(setting, share / 100)} "
                                    f"{sense}=1 from={start:.6g}")
-            values = "$&a20 $&a50 $&a80 $&b20 $&b50 $&b80"
+            # a cell that works holds each new level until the next event
+            control += [f"meas tran va find v({out}) at={settled_first(grid):.6g}",
+                        f"meas tran vb find v({out}) at={SETTLED:.6g}"]
+            values = "$&a20 $&a50 $&a80 $&b20 $&b50 $&b80 $&va $&vb"
             if energy:
                 control.append(f"meas tran qleak integ i(vvdd) from={QUIET[0]:.6g} to={QUIET[1]:.6g}")
                 for tag, (begin, end) in zip("ab", energy_windows(slew, grid)):
@@ -188,11 +202,15 @@ def read_delay(log, table, grid):
             continue
         i, j = sim.index(words[0]), sim.index(words[1])
         numbers = [sim.number(word) for word in words[2:]]
-        expected = 9 if meta["energy"] else 6
+        expected = 11 if meta["energy"] else 8
         if len(numbers) != expected:
             raise sim.CharError(f"{table.name}: point {i} {j} printed {len(numbers)} figures, not {expected}")
         seen.add((i, j))
-        a20, a50, a80, b20, b50, b80 = numbers[:6]
+        a20, a50, a80, b20, b50, b80, va, vb = numbers[:8]
+        for sense, level in ((meta["first"], va), (meta["second"], vb)):
+            if not holds(sense, level, meta["vdd"]):
+                raise sim.CharError(f"{table.name}: point {i} {j} leaves {meta['output']} at {level:.3g} V after "
+                                    f"its {sense}, so the cell does not work there")
         for tag, sense, t20, t50, t80, edge in (("a", meta["first"], a20, a50, a80, FIRST),
                                                ("b", meta["second"], b20, b50, b80, EDGE)):
             delay = (t50 - edge) * 1e9
@@ -203,7 +221,7 @@ def read_delay(log, table, grid):
             result.setdefault(f"cell_{sense}", _empty(shape))[i][j] = delay
             result.setdefault(f"{sense}_transition", _empty(shape))[i][j] = slew
         if meta["energy"]:
-            qleak, qa, qb = numbers[6:]
+            qleak, qa, qb = numbers[8:]
             vdd = meta["vdd"]
             leak = -qleak / meta["quiet"]
             span_a, span_b = meta["windows"][i]
@@ -217,6 +235,11 @@ def read_delay(log, table, grid):
     if missing:
         raise sim.CharError(f"{table.name}: no result at points {missing}")
     return result
+
+
+def holds(sense, level, vdd):
+    """An output that rose stands above 90% of vdd, one that fell below 10%."""
+    return level > 0.9 * vdd if sense == "rise" else level < 0.1 * vdd
 
 
 def _empty(shape):
@@ -334,15 +357,15 @@ def search_table(cell, setting, netlist, grid, search, points):
     for point in points:
         for name in point:
             params.setdefault(name, point[name])
-    tran = TRAN.format(stop=f"{STOP:.6g}")
+    tran = TRAN.format(stop=f"{SEARCH_STOP:.6g}")
     if search.judge == "keep0":
-        judge = [f"meas tran vtop max v({out}) from={EDGE - 0.35e-9:.6g} to={STOP:.6g}",
+        judge = [f"meas tran vtop max v({out}) from={EDGE - 0.35e-9:.6g} to={SEARCH_STOP:.6g}",
                  f"let ok = vtop lt {vdd * 0.1:.6g}"]
     else:
         test = "gt" if search.judge == "store1" else "lt"
         end = vdd * (0.9 if search.judge == "store1" else 0.1)
         judge = [f"meas tran vdead find v({out}) at=$dead",
-                 f"meas tran vend find v({out}) at={SETTLED:.6g}",
+                 f"meas tran vend find v({out}) at={HELD:.6g}",
                  f"let ok = (vdead {test} {vdd / 2:.6g}) and (vend {test} {end:.6g})"]
     control = []
     # the push-out deadline depends on the clock's slew alone, so one reference run serves each slew
@@ -380,16 +403,30 @@ def search_table(cell, setting, netlist, grid, search, points):
                         f"if lo lt {search.floor:.6g}", f"let lo = {search.floor:.6g}", "end",
                         f"if hi gt {REACH:.6g}", f"let hi = {REACH:.6g}", "end",
                         'set lo = "$&lo"', 'set hi = "$&hi"']
-        control += ['set low = "$lo"', 'set high = "$hi"', f'echo "@bracket {k} $lo $hi"',
+        control += ['set low = "$lo"', 'set high = "$hi"', "set done = 0", f"repeat {1 + SHIFTS}",
+                    "if $done eq 0",
+                    'set lo = "$low"', 'set hi = "$high"', f'echo "@bracket {k} $lo $hi"',
                     "set passes = 0", "set fails = 0"]
         control += [f"repeat {steps}", "let mid = ($lo + $hi) / 2", 'set mid = "$&mid"', *attempt(k, "$mid"),
                     "if ok", 'set hi = "$mid"', "set passes = 1", "else", 'set lo = "$mid"', "set fails = 1", "end",
-                    "destroy all", "end"]
-        # an end is tried only when every step went the same way, to show that the bracket holds the crossing
-        control += ["if $fails eq 0", *attempt(k, "$low"), "destroy all", "end",
-                    "if $passes eq 0", *attempt(k, "$high"), "destroy all", "end",
+                    "destroy all", "end", "set done = 1"]
+        # An end is tried only when every step went the same way, to show that the bracket holds the crossing.
+        # Where the end goes the same way too, the crossing lies beyond it, and the bracket moves past that end
+        # at twice its width, up to SHIFTS times and never past the floor or REACH.
+        control += ["let span = $high - $low",
+                    "if $fails eq 0", *attempt(k, "$low"),
+                    "if ok", 'set hi = "$low"', "let next = $low - 2 * span", f"if next lt {search.floor:.6g}",
+                    f"let next = {search.floor:.6g}", "end",
+                    "if next lt $low", "set done = 0", 'set high = "$low"', 'set low = "$&next"', "end",
+                    "end", "destroy all", "end",
+                    "if $passes eq 0", *attempt(k, "$high"),
+                    "if ok eq 0", "let next = $high + 2 * span", f"if next gt {REACH:.6g}", f"let next = {REACH:.6g}",
+                    "end",
+                    "if next gt $high", "set done = 0", 'set low = "$high"', 'set high = "$&next"', "end",
+                    "end", "destroy all", "end",
+                    "end", "end",
                     'set res = "$hi"', f'echo "@res {k} $res"']
-    meta = {"points": points, "judge": search.judge}
+    meta = {"points": points, "judge": search.judge, "floor": search.floor}
     title = f"{cell.name} {search.name}"
     return Table(search.name, deck(title, setting, netlist, params, lines, control), read_search, meta)
 
@@ -418,16 +455,21 @@ def read_search(log, table, grid=None):
         found = tries.get(k, [])
         if len(found) < 2:
             raise sim.CharError(f"{table.name}: point {k} has {len(found)} tries")
-        results.append(least_passing(found, f"{table.name} point {k}") * 1e9)
+        results.append(least_passing(found, f"{table.name} point {k}", table.meta.get("floor")) * 1e9)
         if k not in printed or abs(printed[k] * 1e9 - results[-1]) > 1e-5:
             raise sim.CharError(f"{table.name}: point {k} printed {printed.get(k)}, not the least pass")
     return results
 
 
-def least_passing(tries, where):
-    """Least passing time of [(time, passed)], which must hold a crossing."""
+def least_passing(tries, where, floor=None):
+    """Least passing time of [(time, passed)], which must hold a crossing.
+
+    A search that passes at its floor has no crossing to find, and the floor is then a bound of the answer.
+    """
     passing = [time for time, passed in tries if passed]
     failing = [time for time, passed in tries if not passed]
+    if passing and not failing and floor is not None and abs(min(passing) - floor) < 1e-15:
+        return floor
     if not passing or not failing:
         times = sorted(time for time, _ in tries)
         raise sim.CharError(f"{where}: every try from {times[0] * 1e12:.1f} to {times[-1] * 1e12:.1f} ps "
@@ -493,15 +535,17 @@ def searches(cell):
                     judge, (-0.3e-9, 0.5e-9)), "constraint"),
         ]
     for value in (1, 0):
-        side = {data: pwl(1 - value, [(SIDE, value, "sfast")])} if data else {}
+        if data:
+            side = {data: pwl(1 - value, [(SIDE, value, "sfast")]), preset: released}
+        else:
+            # a divider toggles at the first edge; released after it, the edge under test stores 1 instead of 0
+            side = {preset: released if value == 0 else pwl(0, [(SIDE, 1, "sfast")])}
         judge = f"store{value}"
         found += [
-            (Search(f"width_high_{value}", {clock: with_pulse(0, clocked, 0, edge, "tx", "sp"),
-                                            preset: released} | side,
+            (Search(f"width_high_{value}", {clock: with_pulse(0, clocked, 0, edge, "tx", "sp")} | side,
                     judge, (10e-12, 0.6e-9), floor=5e-12), "pulse"),
-            (Search(f"width_low_{value}", {clock: with_pulse(0, [(FIRST, 1, "sfast")], 1, f"{edge}-tx", "tx", "sp"),
-                                           preset: released} | side,
-                    judge, (10e-12, 0.6e-9), floor=5e-12), "pulse"),
+            (Search(f"width_low_{value}", {clock: with_pulse(0, [(FIRST, 1, "sfast")], 1, f"{edge}-tx", "tx", "sp")}
+                    | side, judge, (10e-12, 0.6e-9), floor=5e-12), "pulse"),
         ]
     for k, state in enumerate(side_states(cell)):
         sources = {clock: pwl(0, [(FIRST, 1, "sfast"), (FIRST_FALL, state["ck"], "sfast")]),
@@ -537,11 +581,18 @@ PIN_QUIET = (4.3e-9, 4.6e-9)
 
 
 def pin_states(cell, pin):
-    """Static states in which pin toggles and no output moves."""
+    """Static states in which pin toggles and no output moves.
+
+    A divider's outputs follow every clock edge unless the preset holds them, so its clock toggles only then.
+    """
     if pin == cell.clock:
+        if not cell.data:
+            return [{"pk": 0}]
         return [{"pk": 1, "dk": 0}, {"pk": 1, "dk": 1}, {"pk": 0, "dk": 0}, {"pk": 0, "dk": 1}]
     if pin == cell.data:
         return [{"ck": 0, "qk": 0}, {"ck": 1, "qk": 0}, {"ck": 0, "qk": 1}, {"ck": 1, "qk": 1}]
+    if not cell.data:
+        return [{"ck": 0}, {"ck": 1}]
     return [{"ck": 0, "dk": 0}, {"ck": 1, "dk": 0}, {"ck": 0, "dk": 1}, {"ck": 1, "dk": 1}]
 
 
@@ -556,7 +607,9 @@ def pin_table(cell, setting, netlist, grid, pin):
         sources = {clock: pwl(0, [(FIRST, 1, "sfast"), (FIRST_FALL, "ck", "sfast")]),
                    preset: pwl(0, [(RELEASE, 1, "sfast")]), data: pwl("qk", [(SIDE, 0, "sfast")] + toggle)}
     else:
-        sources = {clock: pwl(0, [(FIRST, 1, "sfast"), (FIRST_FALL, "ck", "sfast")]),
+        # with no D to store 0 at the first edge, a divider's clock stands still from the start, so Q stays 0
+        steady = pwl(0, [(FIRST, 1, "sfast"), (FIRST_FALL, "ck", "sfast")]) if data else pwl("ck", [])
+        sources = {clock: steady,
                    preset: pwl(0, [(RELEASE, 1, "sfast"), (EDGE, 0, "sp"), (PIN_FALL, 1, "sp")]),
                    data: pwl(0, [(SIDE, "dk", "sfast")])}
     sources = {port: text for port, text in sources.items() if port}

@@ -39,7 +39,14 @@ The slews are those of a clock net in a block, from a strong local driver (20 ps
 loads run from one clock pin of our own dividers (about 4 fF) to a short routed net with a few pins. Every input pin
 gets ``max_transition`` 0.4 ns and every output ``max_capacitance`` 0.04 pF, the edges of what was characterised.
 We did not extrapolate: a slower clock edge at a dynamic cell can turn on the clocked PMOS and NMOS of one stage
-together (review C4c), and the tables show that the cell still works at 0.4 ns.
+together (review C4c). Both flip-flops work at 0.4 ns at every corner.
+
+The divider does not. At hot a CLK ramp of 0.4 ns lets ``c`` fall while MP1 still conducts, and a free-running
+divider at that slew stays low instead of dividing (it divides at 0.3 ns, and at 0.4 and 0.5 ns at typ and slow).
+Its ``char.toml`` therefore narrows its slews to 0.02, 0.05, 0.1, 0.15 and 0.2 ns, and its constraint slews to
+0.02, 0.1 and 0.2 ns, so its Liberty gives every pin ``max_transition`` 0.2 ns at every corner. The CLK to Q table
+of the divider at hot with the library's slews, recorded in ``tests/cases/char/delay_clk_q_div2_hot.log``, shows
+the failure: at 0.4 ns and 40 fF, Q has sunk to 1.18 V before the clock falls.
 
 How a table runs
 ----------------
@@ -48,7 +55,9 @@ One ngspice process runs a whole table. Each point changes parameters with ``alt
 its transient, the deck sets ``set num_threads=1``, and each table has its own run folder under
 ``build/char/CORNER/CELL/``. Tables run side by side, ``JOBS`` at a time (the number of cores by default). The
 decks print their figures on lines that start with ``@``, and ``char/tables.py`` reads them. Any ngspice error
-line, a measurement that failed, a number that does not parse or a missing point fails the whole cell.
+line, a measurement that failed, a number that does not parse or a missing point fails the whole cell. So does a
+delay table whose output does not stand beyond 90% of VDD after it rose (or under 10% after it fell), just before
+the next event: a delay is only taken from a cell that works at that point.
 
 Every deck follows the same timeline. PRE_B is released at 0.3 ns, the first clock edge at 1 ns stores the starting
 value, CLK falls at 2.5 ns, the side inputs take their levels at 3 ns, and the edge under test comes at 5 ns. All
@@ -73,7 +82,8 @@ inputs other than the one under test have 20 ps slews.
    * - setup, hold
      - D moves at 5 ns less or more the searched time, once rising and once falling.
    * - recovery, removal
-     - PRE_B rises at 5 ns less or more the searched time, with D high.
+     - PRE_B rises at 5 ns less or more the searched time, with D high. Two histories: the clock runs during the
+       preset, or it stays low until the edge under test.
    * - pulse widths
      - A high and a low CLK pulse that must store 1 and store 0, and a low PRE_B pulse at each static CLK and D.
        Liberty takes the worst of the stored values and side states.
@@ -89,18 +99,32 @@ The constraints
 ~~~~~~~~~~~~~~~
 
 A constraint or pulse width is found by bisection on one time, where more time always passes. A try passes when,
-by the push-out deadline, Q has crossed half of VDD towards the value it must store and it holds beyond 90% (or
-under 10%) of VDD at 6.1 ns. The deadline is the clock edge plus 1.1 times the delay of a reference run with the
-data far from the edge, so a push-out of up to 10% still passes. Removal passes when Q never rises above 10% of VDD
-after the edge. The result is the least passing time.
+by the push-out deadline, Q has crossed half of VDD towards the value it must store and it still holds beyond 90%
+(or under 10%) of VDD 2.5 ns after the edge, with CLK held high. The deadline is the clock edge plus 1.1 times the
+delay of a reference run with the data far from the edge, so a push-out of up to 10% still passes. Removal passes
+when Q never rises above 10% of VDD in those 2.5 ns. The result is the least passing time.
+
+The 2.5 ns matter at hot. A value taken with D moving close to the edge leaves ``c`` part-way between the rails,
+and with CLK held high it then decays (the charge sharing of review C4b does the rest). In lo_tspc_dfsbp_1 at hot,
+with D falling at 100 ps slew 26 ps before a 20 ps clock edge, Q stands at 1.32 V 1.1 ns after the edge and has
+fallen to 0.6 mV 3 ns after it; at 15 ps before the edge Q still stands at 12 ns. Our first judgement looked at
+1.1 ns and gave a hold of -29.4 ps there, and signoff's ``arcs``, which watches Q for about 2.2 ns after the edge,
+found the cell failing at -26.3 ps. The later judgement costs no measurable CPU time, since the quiet tail of a
+transient takes few steps.
 
 The first point of a table is searched over a wide bracket (-300 to 500 ps, or 10 to 600 ps for a pulse) in
 nine steps. Every later point is next to the one before (the points of a 3x3 table are taken row by row, turning at
 the end of each row), and its bracket is that result plus and minus 25 ps and a quarter of the slew change, in five
 steps. A pulse must outlast more of a slower ramp, so its bracket reaches 1.2 times the slew change upwards. A
 pulse narrower than its ramps becomes a triangle that turns back at its middle. The ends of a bracket are only
-simulated when every step went the same way, and a point needs a pass and a fail among its tries: a bracket with no
-crossing, or a pass below a fail, fails the cell instead of giving a value at the bracket's edge.
+simulated when every step went the same way. Where the end goes that way too, the crossing lies beyond it, and the
+bracket moves past that end at twice its width and is searched again, up to three times, never below the search's
+floor (5 ps for a pulse, -0.8 ns for a constraint) nor above 0.8 ns. At slow and hot the brackets seeded from the
+neighbouring point missed in this way (the falling setup of lo_tspc_dfsbp_1 at slow grows by more than 100 ps
+from 0.1 to 0.4 ns of D slew), and ``tests/cases/char/width_low_0_shifted.log`` records a bracket that moved down.
+A point then needs a pass and a fail among its tries: a bracket with no crossing, or a pass below a fail, fails
+the cell instead of giving a value at the bracket's edge. The one exception is a search that passes at its floor,
+which has nothing to find; the floor is then an upper bound of the answer and goes into the table.
 
 Leakage states
 ~~~~~~~~~~~~~~
@@ -112,6 +136,26 @@ Q in it would claim a state that the cell does not keep.
 
 Every dynamic cell is ``dont_use : true`` (second review, case 3), so synthesis and the resizer never pick it.
 The Gray counter instantiates our cells by name.
+
+The divider
+~~~~~~~~~~~
+
+lo_tspc_div2_1 has no D pin, since it takes D from ``c`` inside, and its next state is its own Q_N. Its Liberty
+is an ``ff`` group with ``next_state : "IQN"`` and ``clear : "!PRE_B"``, and it has no setup or hold. The decks are
+those of the flip-flops without D, with three changes where a flip-flop sets its stored value through D:
+
+- The first clock edge at 1 ns toggles Q to 1, so the edge under test stores 0. To store 1, a pulse-width search
+  releases PRE_B at 3 ns instead of 0.3 ns, after the first edge, and the edge under test toggles Q from 0.
+- The clock moves Q at every edge unless the preset holds it, so the clock pin's energy and capacitance are taken
+  with PRE_B low only.
+- For the preset pin, the clock stands at its level from the start, so Q stays 0 and the PRE_B pulse moves no
+  output.
+
+Its leakage states are the four levels of CLK and PRE_B. One of them is large: with CLK stopped high and PRE_B
+high, nothing drives ``b`` (MP4 is off, and MN3 is off with ``a`` low), leakage leaves it near 0.64 V at typ,
+and stage 3 then conducts from VDD to VSS. The DC solution draws 14 uA at typ, and the cell's mean leakage in
+Liberty is set by that state. A divider whose clock is to stop should stop it low, or hold PRE_B low, where it
+draws under 1 nA.
 
 Results at the typical corner
 -----------------------------

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import char.__main__ as charmain
 from char import liberty, sim, specify, tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,8 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 GRID = tables.Grid([0.02, 0.05, 0.1, 0.2, 0.4], [0.001, 0.004, 0.01, 0.02, 0.04], [0.02, 0.1, 0.4])
 DFF = tables.Cell(CELL, ["CLK", "D", "PRE_B", "Q", "Q_N", "VDD", "VSS"], clock="CLK", preset="PRE_B",
                   outputs=["Q", "Q_N"], data="D")
+DIV = tables.Cell("lo_tspc_div2_1", ["CLK", "PRE_B", "Q", "Q_N", "VDD", "VSS"], clock="CLK", preset="PRE_B",
+                  outputs=["Q", "Q_N"])
 NETS = ["a", "b", "c", "n1", "n2", "n3", "p1"]
 SETTING = sim.corner("typ")
 
@@ -110,6 +113,80 @@ def test_least_passing_pass_below_a_fail_fails():
         tables.least_passing([(1e-11, False), (2e-11, True), (3e-11, False), (4e-11, True)], "case")
 
 
+def test_search_reads_a_moved_bracket():
+    # point 2 passed at every try of its first bracket, down to 55.2 ps, and found 50.5 ps below it
+    assert read(search("width_low_0"), recorded("width_low_0_shifted")) == pytest.approx(
+        [0.0595509, 0.0801759, 0.0504719])
+
+
+def test_search_moved_bracket_with_a_pass_below_a_fail_fails():
+    text = edit(recorded("width_low_0_shifted"), "@try 2 3.0088E-11 ", "@try 2 3.0088E-11 1")
+    with pytest.raises(sim.CharError, match="fails later"):
+        read(search("width_low_0"), text)
+
+
+def test_least_passing_at_the_floor_gives_the_floor():
+    assert tables.least_passing([(3e-11, True), (5e-12, True)], "case", 5e-12) == 5e-12
+
+
+@pytest.mark.parametrize("tries, floor", [([(3e-11, True), (5.01e-12, True)], 5e-12),
+                                          ([(3e-11, True), (5e-12, True)], None),
+                                          ([(3e-11, False), (5e-12, False)], 5e-12)],
+                         ids=["just_above_the_floor", "no_floor", "every_try_fails"])
+def test_least_passing_without_a_crossing_fails(tries, floor):
+    with pytest.raises(sim.CharError, match="holds no crossing"):
+        tables.least_passing(tries, "case", floor)
+
+
+def test_least_passing_pass_at_the_floor_below_a_fail_fails():
+    with pytest.raises(sim.CharError, match="fails later"):
+        tables.least_passing([(5e-12, True), (1e-11, False), (2e-11, True)], "case", 5e-12)
+
+
+# ---- a divider, which has no D
+
+def divider_searches():
+    return {found.name: found for found, _ in tables.searches(DIV)}
+
+
+def test_divider_has_no_setup_or_hold():
+    names = set(divider_searches())
+    assert not {name for name in names if name.startswith(("setup", "hold"))}
+    assert {"recovery", "removal", "width_high_0", "width_high_1", "width_low_0", "width_low_1"} <= names
+
+
+@pytest.mark.parametrize("pulse", ["width_high", "width_low"])
+def test_divider_stores_1_with_the_preset_released_after_the_first_edge(pulse):
+    searches = divider_searches()
+    assert searches[f"{pulse}_0"].sources["PRE_B"] == tables.pwl(0, [(tables.RELEASE, 1, "sfast")])
+    assert searches[f"{pulse}_1"].sources["PRE_B"] == tables.pwl(0, [(tables.SIDE, 1, "sfast")])
+    assert tables.RELEASE < tables.FIRST < tables.SIDE < tables.EDGE
+
+
+def test_flip_flop_pulses_release_the_preset_first():
+    for found, _ in tables.searches(DFF):
+        if found.name.startswith(("width_high", "width_low")):
+            assert found.sources["PRE_B"] == tables.pwl(0, [(tables.RELEASE, 1, "sfast")])
+
+
+def test_divider_clock_toggles_only_under_the_preset():
+    assert tables.pin_states(DIV, "CLK") == [{"pk": 0}]
+    assert tables.pin_states(DIV, "PRE_B") == [{"ck": 0}, {"ck": 1}]
+    assert len(tables.pin_states(DFF, "CLK")) == 4
+
+
+def test_divider_preset_pin_table_holds_the_clock_still():
+    table = tables.pin_table(DIV, SETTING, NETLIST, GRID, "PRE_B")
+    clock = next(line for line in table.deck.splitlines() if line.startswith("vclk "))
+    assert clock == "vclk clk 0 " + tables.pwl("ck", [])
+    assert "vd " not in table.deck
+
+
+def test_divider_leakage_states_are_clock_and_preset():
+    assert [tables.when(DIV, state) for state in tables.leakage_states(DIV)] == [
+        "!CLK&!PRE_B", "!CLK&PRE_B", "CLK&!PRE_B", "CLK&PRE_B"]
+
+
 # ---- marks and figures
 
 @pytest.mark.parametrize("text", ["1.2.3E-09", "nan", "inf", "-inf", "1e400", "", "5.1E-09x", "0x10", "1,5"])
@@ -124,7 +201,7 @@ def test_figure_reads(text, value):
     assert sim.number(text) == value
 
 
-POINT = "@point 0 0 1.09104E-09 1.11028E-09 1.13581E-09 5.13589E-09 5.12182E-09 5.10906E-09"
+POINT = "@point 0 0 1.09104E-09 1.11028E-09 1.13581E-09 5.13589E-09 5.12182E-09 5.10906E-09 1.2 6.90277E-08"
 
 
 # the last is what ngspice echoes when b50 failed to measure
@@ -183,7 +260,7 @@ def test_delay_missing_point_fails(prefix):
         read(tables.delay_table(DFF, SETTING, NETLIST, GRID, "Q"), edit(recorded("delay_clk_q"), prefix))
 
 
-# figures of point 0 0: a20 a50 a80 (Q rises after 1 ns), b20 b50 b80 (Q falls after 5 ns)
+# figures of point 0 0: a20 a50 a80 (Q rises after 1 ns), b20 b50 b80 (Q falls after 5 ns), Q after each
 @pytest.mark.parametrize("place, figure, delay", [
     (1, "1E-09", None), (1, "9.9999E-10", None), (1, "1.00001E-09", 1e-5),
     (4, "5E-09", None), (4, "4.99999E-09", None), (4, "5.00001E-09", 1e-5),
@@ -200,6 +277,55 @@ def test_delay_just_past_zero(place, figure, delay):
             read(table, text)
     else:
         assert read(table, text)["cell_rise" if place == 1 else "cell_fall"][0][0] == pytest.approx(delay)
+
+
+# vdd is 1.2 V at typ, so Q must stand above 1.08 V after its rise and below 0.12 V after its fall
+@pytest.mark.parametrize("place, figure, works", [
+    (6, "1.0801", True), (6, "1.0799", False), (7, "0.1199", True), (7, "0.1201", False),
+], ids=["risen_just_past_90", "risen_short_of_90", "fallen_just_past_10", "fallen_short_of_10"])
+def test_delay_output_must_hold_its_new_level(place, figure, works):
+    words = POINT.split()
+    words[3 + place] = figure
+    text = edit(recorded("delay_clk_q"), "@point 0 0 ", " ".join(words))
+    table = tables.delay_table(DFF, SETTING, NETLIST, GRID, "Q")
+    if works:
+        read(table, text)
+    else:
+        with pytest.raises(sim.CharError, match="does not work there"):
+            read(table, text)
+
+
+def test_delay_of_q_n_holds_the_other_way():
+    # Q_N falls first and rises at 5 ns: the Q figures of the recorded case read as a failure there
+    table = tables.delay_table(DFF, SETTING, NETLIST, GRID, "Q_N")
+    with pytest.raises(sim.CharError, match="leaves Q_N at 1.2 V after its fall"):
+        read(table, recorded("delay_clk_q"))
+
+
+def test_divider_at_hot_with_a_slow_clock_does_not_work():
+    table = tables.delay_table(DIV, sim.corner("hot"), NETLIST, GRID, "Q")
+    with pytest.raises(sim.CharError, match="point 4 4 leaves Q at 1.18 V after its rise"):
+        read(table, recorded("delay_clk_q_div2_hot"))
+
+
+def test_divider_grid_stops_short_of_the_failing_slew():
+    grid = charmain.grid_of("lo_tspc_div2_1")
+    assert max(grid.slews) <= 0.2 < 0.4 and max(grid.constraint_slews) <= max(grid.slews)
+    assert charmain.grid_of("lo_tspc_dfsbp_1").slews == charmain.SLEWS
+
+
+@pytest.mark.parametrize("text", ["slews = [0.02, 0.05, 0.1, 0.2]", "slews = [0.02, 0.05, 0.2, 0.1, 0.3]",
+                                  "slews = [0.0, 0.05, 0.1, 0.15, 0.2]", "slews = [0.02, 0.05, 0.1, 0.1, 0.2]",
+                                  'slews = ["a", 0.05, 0.1, 0.15, 0.2]',
+                                  "slews = [0.02, 0.05, 0.1, 0.15, 0.2]\nconstraint_slews = [0.02, 0.1, 0.3]"],
+                         ids=["four", "not_rising", "zero", "twice", "text", "constraint_past_slews"])
+def test_bad_cell_grid_fails(text, tmp_path, monkeypatch):
+    cell = tmp_path / "cells" / "lo_case"
+    cell.mkdir(parents=True)
+    (cell / "char.toml").write_text('clock = "CLK"\npreset = "PRE_B"\noutputs = ["Q", "Q_N"]\n' + text + "\n")
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    with pytest.raises(sim.CharError, match="char.toml"):
+        charmain.grid_of("lo_case")
 
 
 # ---- delays from the preset

@@ -16,7 +16,7 @@ CELL = "lo_tspc_dfsbp_1"
 CELLS = ["lo_tspc_dfsbp_1", "lo_mtspc_dfsbp_1", "lo_tspc_div2_1"]
 
 CLOCK_HIGH_WIDTHS = '"0.081445, 0.14649, 0.27525"'
-HOLD_FALL_ROW = '"-0.04375, -0.06625, -0.11"'
+HOLD_FALL_ROW = '"-0.040625, -0.063125, -0.10063"'
 
 
 def models(tmp_path, cells=CELLS):
@@ -89,9 +89,9 @@ def test_delay_at_second_slew_and_load():
 
 def test_constraint_is_largest_entry():
     # setup_rising fall_constraint's largest is 0.25656 (last row, last column),
-    # hold_rising fall_constraint's is -0.04375 (first row, first column)
+    # hold_rising fall_constraint's is -0.040625 (first row, first column)
     _, checks = statements(LIB)
-    assert "$setuphold(posedge CLK, negedge D, 0.257, -0.044);" in checks
+    assert "$setuphold(posedge CLK, negedge D, 0.257, -0.041);" in checks
 
 
 def test_whole_block_of_committed_lib():
@@ -104,7 +104,7 @@ def test_whole_block_of_committed_lib():
     ]
     assert checks == [
         "$setuphold(posedge CLK, posedge D, 0.110, 0.121);",
-        "$setuphold(posedge CLK, negedge D, 0.257, -0.044);",
+        "$setuphold(posedge CLK, negedge D, 0.257, -0.041);",
         "$recrem(posedge PRE_B, posedge CLK, 0.098, 0.069);",
         "$width(posedge CLK, 0.275);",
         "$width(negedge CLK, 0.229);",
@@ -145,9 +145,9 @@ def test_unknown_arc_fails(tmp_path):
 # broken inputs fail, with a message and a non-zero exit
 
 def test_missing_cell(tmp_path):
-    result = run(LIB, CELL, "lo_tspc_div2_1", "--models", models(tmp_path))
+    result = run(LIB, CELL, "lo_case_absent", "--models", models(tmp_path))
     assert result.returncode != 0
-    assert "no cell lo_tspc_div2_1" in result.stderr
+    assert "no cell lo_case_absent" in result.stderr
     for cell in CELLS:
         copy = tmp_path / "cells" / cell / f"{cell}.v"
         assert copy.read_text() == (ROOT / "cells" / cell / f"{cell}.v").read_text(), cell
@@ -269,7 +269,7 @@ def test_failure_writes_no_model(tmp_path):
     folder = models(tmp_path)
     model = folder / CELL / f"{CELL}.v"
     model.write_text(model.read_text().replace("0.139", "9.999"))
-    result = run(LIB, CELL, "lo_tspc_div2_1", "--models", folder)
+    result = run(LIB, CELL, "lo_case_absent", "--models", folder)
     assert result.returncode != 0
     assert "9.999" in model.read_text()
 

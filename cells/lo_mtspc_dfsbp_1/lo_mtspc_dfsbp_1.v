@@ -24,7 +24,7 @@ module lo_mtspc_dfsbp_1 (CLK, D, PRE_B, Q, Q_N);
 		(negedge PRE_B => (Q_N : 1'b1)) = 0.130;
 
 		$setuphold(posedge CLK, posedge D, 0.310, 0.106);
-		$setuphold(posedge CLK, negedge D, 0.260, -0.047);
+		$setuphold(posedge CLK, negedge D, 0.260, -0.044);
 		$recrem(posedge PRE_B, posedge CLK, 0.315, 0.058);
 		$width(posedge CLK, 0.249);
 		$width(negedge CLK, 0.231);

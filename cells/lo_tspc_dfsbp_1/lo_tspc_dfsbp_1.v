@@ -24,7 +24,7 @@ module lo_tspc_dfsbp_1 (CLK, D, PRE_B, Q, Q_N);
 		(negedge PRE_B => (Q_N : 1'b1)) = 0.131;
 
 		$setuphold(posedge CLK, posedge D, 0.110, 0.121);
-		$setuphold(posedge CLK, negedge D, 0.257, -0.044);
+		$setuphold(posedge CLK, negedge D, 0.257, -0.041);
 		$recrem(posedge PRE_B, posedge CLK, 0.098, 0.069);
 		$width(posedge CLK, 0.275);
 		$width(negedge CLK, 0.229);
