@@ -153,98 +153,184 @@ those of the flip-flops without D, with three changes where a flip-flop sets its
 
 Its leakage states are the four levels of CLK and PRE_B. One of them is large: with CLK stopped high and PRE_B
 high, nothing drives ``b`` (MP4 is off, and MN3 is off with ``a`` low), leakage leaves it near 0.64 V at typ,
-and stage 3 then conducts from VDD to VSS. The DC solution draws 14 uA at typ, and the cell's mean leakage in
-Liberty is set by that state. A divider whose clock is to stop should stop it low, or hold PRE_B low, where it
-draws under 1 nA.
+and stage 3 then conducts from VDD to VSS. The DC solution draws 13.9 uW (11.6 uA) at typ, and the cell's mean
+leakage in Liberty is set by that state. A divider whose clock is to stop should have PRE_B held low, where it
+draws under 0.4 nW at typ with CLK at either level; with CLK stopped low and PRE_B high it draws 40 nW.
 
-Results at the typical corner
------------------------------
+Results
+-------
 
-``make lib`` on the typical corner (tt, 1.20 V, 25 C) characterised lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1 into
-``lib/localclockcells_typ_1p20V_25C.lib``, and ``signoff run signoff/localclockcells.toml --only
-logic,liberty,arcs`` passed every item of both cells. The kit's static flip-flop with the same outputs is given
-beside them from its own typical Liberty, at its nearest grid point (0.0186 ns, 0.001 pF).
+``make lib`` characterised lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1 and lo_tspc_div2_1 at typ, slow and hot into the three
+files of ``lib/``, and ``signoff run signoff/localclockcells.toml --only logic,liberty,arcs,rebuilt`` passed every
+item: logic 37 of 37, liberty 60 of 60, arcs 291 of 291 and rebuilt 6 of 6. The kit's static flip-flop with the same
+outputs is given beside them from its own typical Liberty, at its nearest grid point (0.0186 ns, 0.001 pF). The
+divider has no D, so it has no setup or hold.
 
-.. list-table::
+.. list-table:: Typical corner (tt, 1.20 V, 25 C), 0.02 ns input slew
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
-   * - figure, 0.02 ns input slew
+   * - figure
      - lo_tspc_dfsbp_1
      - lo_mtspc_dfsbp_1
+     - lo_tspc_div2_1
      - sg13g2_dfrbp_1
    * - CLK to Q rise / fall, 1 fF (ps)
      - 110 / 122
      - 97 / 109
+     - 100 / 103
      - 190 / 172
    * - setup, D rise / fall (ps)
      - 44 / 88
      - 142 / 97
+     -
      - 112 / 115
    * - hold, D rise / fall (ps)
-     - 19 / -44
-     - 16 / -47
+     - 19 / -41
+     - 16 / -44
+     -
      - -56 / -32
    * - recovery / removal of PRE_B or RESET_B (ps)
      - 44 / 0
      - 141 / 2
+     - 61 / -3
      - 120 / -103
    * - least CLK high / low pulse (ps)
      - 81 / 91
      - 66 / 98
+     - 77 / 63
      - 112 / 131
-   * - pin capacitance CLK / D (fF)
-     - 4.08 / 1.70
-     - 4.53 / 2.02
-     - 2.80 / 1.55
+   * - least PRE_B low pulse (ps)
+     - 75
+     - 77
+     - 156
+     -
+   * - pin capacitance CLK / D / PRE_B (fF)
+     - 4.08 / 1.70 / 3.60
+     - 4.53 / 2.02 / 4.37
+     - 7.94 / - / 1.95
+     - 2.80 / 1.55 / -
    * - mean leakage (pW)
      - 481
      - 5911
+     - 3.50e6
      - 567
 
-Both dynamic cells are faster from the clock than the kit's static cell and half its area, at a higher clock
-load. MTSPC needs more setup for a rising D and more recovery, because node b is precharged only after ``a``
-has fallen (through MP9), and a preset taken with a clock edge leaves b discharged.
+Both flip-flops are faster from the clock than the kit's static cell and half its area, at a higher clock load.
+MTSPC needs more setup for a rising D and more recovery, because node b is precharged only after ``a`` has fallen
+(through MP9), and a preset taken with a clock edge leaves b discharged. The divider's clock load is twice a
+flip-flop's, since its first three stages are drawn as two chains each for its toggle rate.
 
-MTSPC's mean leakage comes from one state. With CLK stopped high and D high, the DC solution leaves b at 0.93 V
-(MP4 is off, MP9 on and nothing holds b), which turns the stage-3 pull-down fully on and the stage-3 PMOS weakly
-on, and the cell draws 45 nA. TSPC draws 1.4 nA in that state. The state is reached only when the clock stops for
-longer than the dynamic nodes hold, which these cells do not allow anyway (fmin study, issue 11), so we list it
-but changed nothing.
+.. list-table:: Slow (ss, 1.08 V, 125 C) and hot (ff, 1.32 V, 125 C), 0.02 ns input slew
+   :header-rows: 1
+   :widths: 32 17 17 17 17
 
+   * - figure, slow / hot
+     - lo_tspc_dfsbp_1
+     - lo_mtspc_dfsbp_1
+     - lo_tspc_div2_1
+     - sg13g2_dfrbp_1, slow
+   * - CLK to Q rise, 1 fF (ps)
+     - 177 / 80
+     - 156 / 71
+     - 157 / 74
+     - 293
+   * - CLK to Q fall, 1 fF (ps)
+     - 196 / 89
+     - 172 / 80
+     - 162 / 74
+     - 270
+   * - setup, D rise (ps)
+     - 67 / 25
+     - 227 / 103
+     -
+     -
+   * - setup, D fall (ps)
+     - 137 / 59
+     - 150 / 67
+     -
+     -
+   * - hold, D rise / fall (ps)
+     - 36 / -62, 12 / -17
+     - 28 / -67, 9 / -20
+     -
+     -
+   * - recovery (ps)
+     - 70 / 25
+     - 223 / 102
+     - 95 / 38
+     -
+   * - least CLK high pulse (ps)
+     - 134 / 62
+     - 100 / 49
+     - 114 / 70
+     -
+   * - mean leakage (pW)
+     - 1038 / 53360
+     - 1137 / 55830
+     - 1.39e6 / 1.32e7
+     -
+
+The kit ships no Liberty at 1.32 V and 125 C, so the hot column has no kit figure. The kit's slow figures are from
+``sg13g2_stdcell_slow_1p08V_125C.lib`` at the same grid point as above.
+
+The stopped-clock states
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mean leakage of a dynamic cell is set by the states with the clock stopped high, which only occur when the
+clock stops for longer than the dynamic nodes hold, and which these cells are not meant for (fmin study, issue 11).
+We list them and changed no circuit for them.
+
+In MTSPC with CLK stopped high and D high, the DC solution leaves b at 0.93 V at typ (MP4 is off, MP9 on and
+nothing holds b), which turns the stage-3 pull-down fully on and the stage-3 PMOS weakly on, and the cell draws
+45 nW. TSPC draws 1.4 nW in that state. In the divider, with CLK stopped high and PRE_B high, ``b`` floats near
+0.64 V and stage 3 conducts: 13.9 uW at typ, 5.6 uW at slow and 52.4 uW at hot. signoff's ``arcs`` solves that
+state from its own starting point and gets the same power to four digits at every corner.
 
 Cost
 ----
 
 ``make char`` prints the CPU time of its ngspice processes, and ``build/char/CORNER/CELL.json`` keeps it per
-table. On 8 cores:
+table. ``make lib`` runs one cell at a time with 8 workers on this machine's 8 cores:
 
-.. list-table::
+.. list-table:: CPU-minutes of ``make lib`` after the last change to ``char/``
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 12 20 20 20
 
-   * - run
+   * - cell
      - tables
-     - CPU-minutes
-     - wall time
-   * - lo_tspc_dfsbp_1, typ, ``make lib`` (8 workers)
+     - typ
+     - slow
+     - hot
+   * - lo_tspc_dfsbp_1
      - 25
-     - 5.34
-     - 45 s
-   * - lo_mtspc_dfsbp_1, typ, ``make lib`` (8 workers)
+     - 6.10
+     - 6.09
+     - 5.75
+   * - lo_mtspc_dfsbp_1
      - 25
-     - 5.70
-     - 47 s
-   * - lo_tspc_dfsbp_1, typ, ``taskset -c 0,1 make char ... JOBS=2``
-     - 25
-     - 5.56
-     - 168 s
+     - 6.45
+     - 6.76
+     - 6.58
+   * - lo_tspc_div2_1
+     - 18
+     - 5.45
+     - 5.10
+     - 5.11
+
+The whole run took 53.4 CPU-minutes and 7 min 29 s of wall time, inside the 60 CPU-minutes that the library
+may take at three corners (review R8), with 6.6 left for the cells still to come. The same cell at the same
+corner varied by up to 18% between runs of the same code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes
+in two runs on this machine), so the budget has no room for error. A flip-flop is to be brought to about 4
+CPU-minutes a corner before the drive-2 cells join (review N2).
+
+TWO_CORE_RUN
 
 One transient of about 6 ns costs 0.3 to 0.4 s of CPU, most of it in the PSP model evaluation, and a cell takes
-about a thousand of them. Of the 334 CPU-seconds of the 2-core run, setup and hold took 82, the pulse widths 73,
-the preset delays (four side states at every point) 69, recovery and removal 55, the clock delays 25, the input
-pins 18, the output energy 9 and leakage 2. Three flip-flops at three corners come to about 50 CPU-minutes, inside the 60 that the
-whole library may take (review R8), but with little room for the converters.
+about a thousand of them. The preset delay tables cost the most (four side states at every point, 37 to 46
+CPU-seconds each at every corner), then setup, hold, recovery and removal. The later judgement of the searches
+(2.5 ns after the edge instead of 1.1 ns) cost nothing measurable: the hold table of lo_tspc_dfsbp_1 at hot took
+22.5 CPU-seconds before the change and 21.5 after.
 
 Hand check of CLK to Q_N
 ------------------------

@@ -24,7 +24,12 @@ in the order the issues are taken.
        ``preset_leakage_div2`` for the other two cells (lo_tspc_div2_1 has its own deck, PRE_B low at both
        CLK levels with D = 1 inside). The typical Liberty lists the leakage state ``CLK&D&!PRE_B`` (233 pW for
        lo_tspc_dfsbp_1, 251 pW for lo_mtspc_dfsbp_1), and signoff's ``arcs`` compares it with ngspice
-       ("Characterisation"). Open: logic vectors that release PRE_B at CLK high with D = 1 (issue 5).
+       ("Characterisation"); the slow and hot Liberty list it too. signoff's own ``logic`` sequence releases
+       PRE_B at CLK high with D = 1 (the step from CLK=1 D=1 PRE_B=0 to CLK=1 D=1 PRE_B=1) at typ, slow and hot
+       for both flip-flops, and at CLK high for the divider, as its bench.v files in
+       build/signoff/localclockcells/models show, so no ``vectors`` were set; ``logic`` passes 37 of 37 in
+       the library run. The faults ``preset_drain_cut`` and ``preset_source_cut`` are caught by those
+       preset vectors.
    * - R2
      - A counter clocked near fmin loses state in its slowest bits.
      - Lowest counter input frequency is 64 times the largest hot fmin; fmin bound 20 MHz.
@@ -53,15 +58,14 @@ in the order the issues are taken.
    * - R8
      - Characterisation with the kit's grids costs more than CI has.
      - 5x5 and 3x3 tables, bracketed bisection, one ngspice process per table.
-     - ``char/`` as "Characterisation" describes it. ``make char`` prints the CPU-minutes: lo_tspc_dfsbp_1 at
-       typ 5.34 and lo_mtspc_dfsbp_1 5.70 (``make lib``, 8 workers), and the 2-core run there. Open: every cell
-       at three corners inside 60 CPU-minutes (issue 5).
+     - ``char/`` as "Characterisation" describes it. ``make lib`` on the three central cells at typ, slow and
+       hot took 53.4 CPU-minutes (section Cost of "Characterisation", which also gives the 2-core run).
    * - R9
      - The characteriser item is too large for one session.
      - Split into one cell at one corner, then all.
      - Issue 4 built the characteriser on lo_tspc_dfsbp_1 at typ (``make char CELL=lo_tspc_dfsbp_1
-       CORNER=typ``) and added lo_mtspc_dfsbp_1 at typ, which needed no change. Open: the divider and the slow
-       and hot corners (issue 5).
+       CORNER=typ``) and added lo_mtspc_dfsbp_1 at typ, which needed no change. Issue 5 added the divider and
+       the slow and hot corners, which needed the changes that "Characterisation" describes.
    * - R10
      - The dividers do not toggle at 5 GHz loaded.
      - Size both cores for 1.5 fF per node with divider loads.
@@ -194,13 +198,17 @@ build/review_c4 of the working copy and were not committed; the table gives thei
      - Put MP1 (CLK) next to ``a`` and MP2 (D) at VDD. In the review's runs ``c`` then stays at 0.01 V and the
        state holds through 400 ns phases, with the rate unchanged or better.
      - Open: not drawn. The stage-1 order is the same in all three cells, and the fmin bench (issue 11)
-       must measure it before the order is changed in every cell.
+       must measure it before the order is changed in every cell. The constraint searches of ``char/`` judge a
+       stored value 2.5 ns after the edge with CLK held high, so the Liberty setup and hold include the decay
+       (at hot the falling hold of lo_tspc_dfsbp_1 at 20 ps CLK and 100 ps D slew went from -29.4 to -22.8 ps).
    * - C4c
      - A 600 ps CLK ramp at hot breaks the divider, since ``c`` falls while MP1 still conducts.
      - The C4b swap clears it; otherwise a CLK max_transition in Liberty.
-     - Every input pin of the typical Liberty has ``max_transition`` 0.4 ns, the slowest slew characterised,
-       and both flip-flops work there at typ. Open: the divider, and the hot corner where the ramp was seen
-       (issue 5).
+     - Both flip-flops are characterised up to 0.4 ns at typ, slow and hot, and every delay table checks that
+       the cell works at each point. The divider stops dividing at 0.4 ns at hot (it divides at 0.3 ns), so
+       it is characterised up to 0.2 ns and its Liberty gives ``max_transition`` 0.2 ns
+       (``tests/test_char.py::test_divider_at_hot_with_a_slow_clock_does_not_work`` and
+       ``test_divider_grid_stops_short_of_the_failing_slew``). The C4b swap is still open.
    * - C4d
      - A cell with Q_N equal to Q passes the toggle judgement, which looks at Q only.
      - The toggle bench also checks that Q_N is the complement of Q before each edge and that Q is low while

@@ -87,9 +87,12 @@ make lib                                     # build/lib/, every cell each corne
 make lib-update                              # copies build/lib/ to lib/
 ```
 
-Today `lib/localclockcells_typ_1p20V_25C.lib` holds lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1. Every cell is
-`dont_use`, because a dynamic flip-flop keeps its state only while its clock runs. The specify blocks of the
-Verilog models are written from the typical Liberty by
+The three files (typ, slow and hot: `localclockcells_typ_1p20V_25C.lib`, `localclockcells_slow_1p08V_125C.lib`
+and `localclockcells_fast_1p32V_125C.lib`) hold lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1 and lo_tspc_div2_1. Every cell
+is `dont_use`, because a dynamic flip-flop keeps its state only while its clock runs. The flip-flops are
+characterised for input slews up to 0.4 ns, the divider up to 0.2 ns (its `max_transition`), because at the hot
+corner a 0.4 ns clock edge stops it dividing. The specify blocks of the Verilog models are written from the
+typical Liberty by
 `python3 -m char.specify lib/localclockcells_typ_1p20V_25C.lib CELL...`. doc/characterisation.rst describes the
 runs, their figures and their cost.
 
@@ -117,10 +120,10 @@ runs `signoff run signoff/localclockcells.toml` on the library and `signoff run 
 listed parameter set. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, each with its reason, and those items are still open.
 
-The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original) and logic
-pass for the three drawn cells, and liberty and arcs pass at the typical corner for lo_tspc_dfsbp_1 and
-lo_mtspc_dfsbp_1. The divider's Liberty, the slow and hot corners, the routed Gray counter and the rows of cells
-not yet drawn are open. The parameter-set run ends SIGNOFF PASS.
+The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original), logic,
+liberty, arcs and rebuilt pass for the three drawn cells at typ, slow and hot, and `faults` catches all four
+planted faults. The routed Gray counter, the spec rows whose benches or cells are not built yet, and the
+divider's area goal are open. The parameter-set run ends SIGNOFF PASS.
 
 ## Documents
 
@@ -129,5 +132,5 @@ not yet drawn are open. The parameter-set run ends SIGNOFF PASS.
 | doc/preset.rst | how the preset of the TSPC flip-flop works, with its state table |
 | doc/sizing_lo_tspc_dfsbp_1.rst | the schematic sizing run of lo_tspc_dfsbp_1 |
 | doc/sizing_dividers.rst | the toggle sizing of lo_tspc_div2_1 and lo_mtspc_dfsbp_1, and why the divider takes D from c |
-| doc/characterisation.rst | how `char/` characterises a cell, the typical figures beside the kit's flip-flop, and its cost |
+| doc/characterisation.rst | how `char/` characterises a cell, the figures at three corners beside the kit's flip-flop, and its cost |
 | doc/design_review.rst | the review findings and the test or run that covers each |
