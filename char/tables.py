@@ -19,8 +19,9 @@ STOP = 6.2e-9
 PIN_STOP = 7.0e-9
 # where the output of a delay table must have settled
 SETTLED = 6.1e-9
-# A value stored in a search must still stand this long after the edge. Held marginally, it decays within a few
-# ns while CLK stays high (at hot D falling 26 ps before the edge gives Q at 6.1 ns and loses it by 8 ns).
+# A value stored in a search must still stand this long after the edge. Taken marginally, it decays within a few
+# ns while CLK stays high: in lo_tspc_dfsbp_1 at hot, D falling 26 ps before the edge leaves Q high at 6.1 ns and
+# low by 8 ns.
 HELD = EDGE + 2.5e-9
 SEARCH_STOP = HELD + 0.1e-9
 # the searched time never moves an edge past the side inputs
