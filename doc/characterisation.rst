@@ -107,7 +107,7 @@ when Q never rises above 10% of VDD in those 2.5 ns. The result is the least pas
 The 2.5 ns matter at hot. A value taken with D moving close to the edge leaves ``c`` part-way between the rails,
 and with CLK held high it then decays (the charge sharing of review C4b does the rest). In lo_tspc_dfsbp_1 at hot,
 with D falling at 100 ps slew 26 ps before a 20 ps clock edge, Q stands at 1.32 V 1.1 ns after the edge and has
-fallen to 0.6 mV 3 ns after it; at 15 ps before the edge Q still stands at 12 ns. Our first judgement looked at
+fallen to 0.6 mV 3 ns after it; at 15 ps before the edge Q still stands at 11.9 ns. Our first judgement looked at
 1.1 ns and gave a hold of -29.4 ps there, and signoff's ``arcs``, which watches Q for about 2.2 ns after the edge,
 found the cell failing at -26.3 ps. The later judgement costs no measurable CPU time, since the quiet tail of a
 transient takes few steps.
@@ -319,12 +319,15 @@ table. ``make lib`` runs one cell at a time with 8 workers on this machine's 8 c
      - 5.11
 
 The whole run took 53.4 CPU-minutes and 7 min 29 s of wall time, inside the 60 CPU-minutes that the library
-may take at three corners (review R8), with 6.6 left for the cells still to come. The same cell at the same
+may take at three corners (review R8), with 6.6 left for the cells still to come; the characterise stage of a
+.ci/run on a clean clone took 56.7 CPU-minutes and 487 s. The same cell at the same
 corner varied by up to 18% between runs of the same code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes
 in two runs on this machine), so the budget has no room for error. A flip-flop is to be brought to about 4
 CPU-minutes a corner before the drive-2 cells join (review N2).
 
-TWO_CORE_RUN
+On two cores (``taskset -c 0,1 make lib JOBS=2`` in a fresh clone, the same code) the run took 59.8 CPU-minutes
+and 30 min 18 s of wall time, and wrote the same three files to the last digit. Per cell and corner the CPU time
+lay between 7% below and 22% above that of the 8-worker run, and in total the budget is used up.
 
 One transient of about 6 ns costs 0.3 to 0.4 s of CPU, most of it in the PSP model evaluation, and a cell takes
 about a thousand of them. The preset delay tables cost the most (four side states at every point, 37 to 46

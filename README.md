@@ -91,8 +91,9 @@ The three files (typ, slow and hot: `localclockcells_typ_1p20V_25C.lib`, `localc
 and `localclockcells_fast_1p32V_125C.lib`) hold lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1 and lo_tspc_div2_1. Every cell
 is `dont_use`, because a dynamic flip-flop keeps its state only while its clock runs. The flip-flops are
 characterised for input slews up to 0.4 ns, the divider up to 0.2 ns (its `max_transition`), because at the hot
-corner a 0.4 ns clock edge stops it dividing. The specify blocks of the Verilog models are written from the
-typical Liberty by
+corner a 0.4 ns clock edge stops it dividing. A divider whose clock is stopped high with PRE_B high draws
+13.9 uW at typ (node b floats to mid-rail and stage 3 conducts), so a clock that stops should have PRE_B held
+low. The specify blocks of the Verilog models are written from the typical Liberty by
 `python3 -m char.specify lib/localclockcells_typ_1p20V_25C.lib CELL...`. doc/characterisation.rst describes the
 runs, their figures and their cost.
 
