@@ -319,8 +319,8 @@ table. ``make lib`` runs one cell at a time with 8 workers on this machine's 8 c
      - 5.11
 
 The whole run took 53.4 CPU-minutes and 7 min 29 s of wall time, inside the 60 CPU-minutes that the library
-may take at three corners (review R8), with 6.6 left for the cells still to come; the characterise stage of a
-.ci/run on a clean clone took 56.7 CPU-minutes and 487 s. The same cell at the same
+may take at three corners (review R8), with 6.6 left for the cells still to come. The characterise stage of two
+.ci/run on clean clones of the same code took 56.7 CPU-minutes (487 s) and 48.7 CPU-minutes (422 s). The same cell at the same
 corner varied by up to 18% between runs of the same code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes
 in two runs on this machine), so the budget has no room for error. A flip-flop is to be brought to about 4
 CPU-minutes a corner before the drive-2 cells join (review N2).
