@@ -140,7 +140,7 @@ def settled_first(grid):
 def energy_windows(slew, grid):
     """Where each output event draws its energy; the first ends before CLK starts to fall at the slowest slew."""
     half = slew * 1e-9 / 1.2
-    return ((FIRST - half, FIRST_FALL - max(grid.slews) * 1e-9 / 1.2 - 20e-12), (EDGE - half, STOP))
+    return ((FIRST - half, settled_first(grid)), (EDGE - half, STOP))
 
 
 def delay_table(cell, setting, netlist, grid, output, energy=False):

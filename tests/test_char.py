@@ -310,7 +310,7 @@ def test_divider_at_hot_with_a_slow_clock_does_not_work():
 
 def test_divider_grid_stops_short_of_the_failing_slew():
     grid = charmain.grid_of("lo_tspc_div2_1")
-    assert max(grid.slews) <= 0.2 < 0.4 and max(grid.constraint_slews) <= max(grid.slews)
+    assert max(grid.slews) <= 0.2 and max(grid.constraint_slews) <= max(grid.slews)
     assert charmain.grid_of("lo_tspc_dfsbp_1").slews == charmain.SLEWS
 
 
