@@ -1,4 +1,7 @@
-CELLS = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1
+CELLS = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1 lo_cml2cmos_1
+
+# site of each cell that is not on the kit's CoreSite
+SITE_lo_cml2cmos_1 = lo_site_dh
 
 export PDK = ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -58,7 +61,7 @@ build/gds/$(1).gds: cells/$(1)/$(1).py cells/$(1)/params.toml $(PACKAGE)
 
 build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl lef/write_lef.tcl $(LEFCUTS) | check-pdk
 	@mkdir -p $$(@D)
-	HOME=$$$${HOME:-$(CURDIR)/build} CELL=$(1) GDS=$$< CDL=cells/$(1)/$(1).cdl LEF=$$@ \
+	HOME=$$$${HOME:-$(CURDIR)/build} CELL=$(1) GDS=$$< CDL=cells/$(1)/$(1).cdl LEF=$$@ SITE=$(or $(SITE_$(1)),CoreSite) \
 		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lef/write_lef.tcl > build/lef/$(1).log 2>&1 \
 		|| { cat build/lef/$(1).log; exit 1; }
 	$(PYTHON) -m localclockcells.lefcuts add $(1) $$< $$@

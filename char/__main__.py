@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import sim, tables
+from . import converter, sim, tables
 
 # input slews (ns) and loads (pF) that a clock tree and a short local net give these cells
 SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4]
@@ -23,6 +23,8 @@ def description_of(name):
 
 def cell_of(name, netlist):
     description = description_of(name)
+    if description.get("kind") == "converter":
+        return converter.cell_of(name, netlist, description)
     return tables.Cell(name=name, ports=sim.subckt_ports(netlist, name), clock=description["clock"],
                        preset=description["preset"], outputs=description["outputs"],
                        data=description.get("data", ""))
@@ -44,7 +46,9 @@ def grid_of(name):
 
 
 def plan(cell, setting, netlist, grid):
-    """Every table of the cell but the leakage solution, which needs the settled states first."""
+    """Every table of the cell but a flip-flop's leakage solution, which needs the settled states first."""
+    if isinstance(cell, converter.Cell):
+        return converter.plan(cell, setting, netlist, grid)
     found = [tables.delay_table(cell, setting, netlist, grid, output) for output in cell.outputs]
     found += [tables.preset_table(cell, setting, netlist, grid, output) for output in cell.outputs]
     found.append(tables.delay_table(cell, setting, netlist, grid, cell.q, energy=True))

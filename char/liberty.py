@@ -11,6 +11,7 @@ LABELS = {"typ": "typ", "slow": "slow", "hot": "fast"}
 # tables that every cell has; the others follow from its pins
 REQUIRED = ("energy", "leakage", "recovery", "recovery_idle", "removal", "removal_idle", "width_high_0",
             "width_high_1", "width_low_0", "width_low_1")
+CONVERTER_REQUIRED = ("leakage",)
 
 
 def library_name(corner, setting):
@@ -242,6 +243,44 @@ def cell_group(data):
     return lines
 
 
+def converter_group(data):
+    """The cell group of a converter whose input pair switches together: Y follows INP and inverts INN."""
+    results, grid, pins = data["results"], data["grid"], data["cell_pins"]
+    cell = data["cell"]
+    first, second = pins["pair"]
+    output = pins["output"]
+    slews, loads = grid["slews"], grid["loads"]
+    table_name = f"delay_{first}_{output}".lower()
+    if table_name not in results:
+        raise sim.CharError(f"{cell}: no results for {table_name}")
+    delays = results[table_name]
+    leakage = results["leakage"]
+    lines = [f"  cell ({cell}) {{",
+             f"    area : {lef_area(cell):.4f};",
+             "    dont_use : true;",
+             f"    cell_leakage_power : {figure(sum(leakage.values()) / len(leakage))};"]
+    for state, value in leakage.items():
+        lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {figure(value)};", "    }"]
+    for pin in (first, second):
+        capacitance = delays["capacitance"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(capacitance)};",
+                  f"      max_transition : {figure(max(slews))};", "    }"]
+    for pin in pins["bias"]:
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "    }"]
+    # the pair switches together, so INP rising and INN falling are one event with one table
+    arcs = [(first, "positive_unate", ("cell_rise", "rise_transition", "cell_fall", "fall_transition")),
+            (second, "negative_unate", ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))]
+    lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{first}&!{second}";',
+              f"      max_capacitance : {figure(max(loads))};"]
+    for related, sense, names in arcs:
+        lines += timing(related, "combinational", [(name, delays[name]) for name in names], grid, sense=sense)
+    lines += ["      internal_power () {", f'        related_pin : "{first}";',
+              *table("rise_power", "energy_template_5x5", delays["rise_power"], 8, slews, loads),
+              *table("fall_power", "energy_template_5x5", delays["fall_power"], 8, slews, loads),
+              "      }", "    }", "  }"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
@@ -258,15 +297,17 @@ def main():
         if not path.is_file():
             sys.exit(f"no results {path}: run `make char CELL={cell} CORNER={args.corner}` first")
         data = json.loads(path.read_text())
+        converter = "pair" in data.get("cell_pins", {})
+        required = CONVERTER_REQUIRED if converter else REQUIRED
         missing = sorted(set(data.get("places", {})) - set(data.get("results", {}))) + \
-            sorted(name for name in REQUIRED if name not in data.get("results", {}))
+            sorted(name for name in required if name not in data.get("results", {}))
         if missing:
             sys.exit(f"{path} has no results for {', '.join(missing)}: characterise {cell} again")
         if not data.get("complete"):
             sys.exit(f"{path} is from a partial or failed run")
         if data["setting"] != setting:
             sys.exit(f"{path} was made at {data['setting']}, not at the corner {args.corner} of the limits")
-        lines += cell_group(data)
+        lines += converter_group(data) if converter else cell_group(data)
     lines.append("}")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

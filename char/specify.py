@@ -20,7 +20,7 @@ EDGE = {"rising": "posedge", "falling": "negedge"}
 TABLE_EDGE = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
 PAIRS = {"setup": "hold", "recovery": "removal"}
-KNOWN = {"rising_edge", "falling_edge", "clear", "preset", "min_pulse_width"} | {
+KNOWN = {"rising_edge", "falling_edge", "clear", "preset", "min_pulse_width", "combinational"} | {
     f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal") for edge in EDGE}
 
 
@@ -243,11 +243,12 @@ class Cell:
         self.group = cells[0]
         self.pins = {pin.name(): pin for pin in self.group.children("pin")}
 
+        # a cell with no ff group is combinational
         flops = self.group.children("ff")
-        if len(flops) != 1 or len(flops[0].args) != 2:
-            raise CharError(f"{name}: only a cell with one ff (IQ, IQN) group is written")
-        self.ff = flops[0]
-        self.states = tuple(self.ff.args)
+        if len(flops) > 1 or (flops and len(flops[0].args) != 2):
+            raise CharError(f"{name}: only a cell with one ff (IQ, IQN) group, or none, is written")
+        self.ff = flops[0] if flops else None
+        self.states = tuple(self.ff.args) if self.ff else ()
         self.grid = set()
 
         self.arcs = {}
@@ -300,7 +301,12 @@ class Cell:
         return name
 
     def required(self):
-        """(pin, timing_type, related_pin, table) that the ff group implies."""
+        """(pin, timing_type, related_pin, table) that the ff group implies, or a combinational arc has."""
+        if self.ff is None:
+            arcs = [key for key in self.arcs if key[1] == "combinational"]
+            if not arcs:
+                raise CharError(f"{self.name}: a cell with no ff group has no combinational arc")
+            return [key + (table,) for key in arcs for table in ("cell_rise", "cell_fall")]
         where = f"{self.name}: ff"
         clock_inverted, clock = pin_term(self.ff.attributes.get("clocked_on"), f"{where} clocked_on")
         edge = "falling" if clock_inverted else "rising"
@@ -350,6 +356,12 @@ class Cell:
         checks = []
 
         for (pin, kind, related) in self.arcs:
+            if kind == "combinational":
+                if self.ff is not None:
+                    raise CharError(f"{self.name}: a combinational arc of pin {pin} in a cell with an ff group")
+                rise = self.delay(pin, kind, related, "cell_rise")
+                fall = self.delay(pin, kind, related, "cell_fall")
+                paths.append(f"({related} => {pin}) = ({rise}, {fall});")
             if kind.endswith("_edge"):
                 rise = self.delay(pin, kind, related, "cell_rise")
                 fall = self.delay(pin, kind, related, "cell_fall")

@@ -3,9 +3,10 @@
 import re
 from pathlib import Path
 
-from .params import CELLS, CellParams, parse
+from .params import CELLS, CellParams, parse, rppd_length
 
 DEVICE = re.compile(r"^(M\S+)(\s.*)$", re.IGNORECASE)
+RESISTOR = re.compile(r"^(X\S+)\s.*\brppd\b", re.IGNORECASE)
 
 
 def _um(value):
@@ -29,6 +30,11 @@ def render(cell, set_name="default", name=None, given=None):
         if not isinstance(fingers, int) or fingers < 1:
             raise ValueError(f"{cell}: fixed size of {device} needs a whole number of fingers, not {fingers!r}")
         widths[device] = (parse("w_n", finger) * fingers, fingers)
+    # tail devices: [finger width, fingers] for each unit of itail
+    for device, (finger, fingers) in params.devices.get("itail", {}).items():
+        units = round(values["itail"] / parse("itail", params.unit["itail"]))
+        widths[device] = (parse("w_n", finger) * fingers * units, fingers * units)
+    loads = set(params.devices.get("rload", []))
 
     lines = []
     seen = set()
@@ -38,14 +44,22 @@ def render(cell, set_name="default", name=None, given=None):
             width, fingers = widths[match.group(1)]
             seen.add(match.group(1))
             line = re.sub(r"\bw=\S+", f"w={_um(width)}", line)
-            line = re.sub(r"\bl=\S+", f"l={_um(values['l'])}", line)
+            if "l" in values:
+                line = re.sub(r"\bl=\S+", f"l={_um(values['l'])}", line)
             line = re.sub(r"\bng=\S+", f"ng={fingers}", line)
         elif match:
             raise ValueError(f"{cell}: device {match.group(1)} takes no parameter in params.toml")
+        resistor = RESISTOR.match(line)
+        if resistor and resistor.group(1) in loads:
+            seen.add(resistor.group(1))
+            width = parse("w_n", re.search(r"\bw=(\S+)", line).group(1))
+            line = re.sub(r"\bl=\S+", f"l={_um(rppd_length(values['rload'], width))}", line)
+        elif resistor:
+            raise ValueError(f"{cell}: resistor {resistor.group(1)} takes no parameter in params.toml")
         if name and line.upper().startswith((".SUBCKT", ".ENDS")):
             line = line.replace(cell, name)
         lines.append(line)
-    missing = set(widths) - seen
+    missing = (set(widths) | loads) - seen
     if missing:
         raise ValueError(f"{cell}: params.toml names devices not in the CDL: {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .tech import RULES
+from .tech import RPPD_HEAD, RPPD_SHEET, RPPD_WIDTH_BIAS, RULES
 
 # installed, the cells lie inside the package; in the repository, beside it
 PACKAGE = Path(__file__).resolve().parent
@@ -50,6 +50,19 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
+def rppd_length(resistance, width):
+    """Body length in um of an rppd `width` um wide that gives `resistance` ohm by the kit's model at typ, on the
+    5 nm grid."""
+    body = resistance - 2 * RPPD_HEAD / width
+    if body <= 0:
+        raise ParameterError(f"an rppd {width} um wide cannot be as low as {resistance:g} ohm")
+    return round(body * (width + RPPD_WIDTH_BIAS) / RPPD_SHEET * 1000 / GRID_NM) * GRID_NM / 1000
+
+
+def rppd_resistance(length, width):
+    return RPPD_SHEET * length / (width + RPPD_WIDTH_BIAS) + 2 * RPPD_HEAD / width
+
+
 class CellParams:
     """Ranges, corner sets and device roles of one cell, from cells/CELL/params.toml."""
 
@@ -61,6 +74,7 @@ class CellParams:
         self.range = data["range"]
         self.finger = data.get("finger", {})
         self.devices = data.get("devices", {})
+        self.unit = data.get("unit", {})
         self.sets = data["set"]
         if not self.sets or self.sets[0]["name"] != "default":
             raise ParameterError(f"{self.path}: the first [[set]] must be 'default'")
@@ -94,6 +108,11 @@ class CellParams:
             if not lo <= value <= hi:
                 raise ParameterError(f"{name} = {text[name]!r} is outside its range {low} to {high}")
             values[name] = value
+        for name, step in self.unit.items():
+            count = values[name] / parse(name, step)
+            if abs(count - round(count)) > 1e-6:
+                raise ParameterError(f"{name} = {text[name]!r} is not a whole number of {step} units "
+                                     f"(range {self.range[name][0]} to {self.range[name][1]})")
         for name, most in self.finger.items():
             count = values["ng"]
             width = nm(values[name])

@@ -11,9 +11,13 @@ LAYERS = {
     "Metal2": (10, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 4),
 }
 
@@ -52,7 +56,22 @@ RULES = {
     "V1.c1": 0.05,   # Metal1 endcap over Via1
     "Mn.a": 0.20,    # Metal2..5 width
     "Mn.b": 0.21,    # Metal2..5 space
+    "Vn.a": 0.19,    # Via2..4 size
+    "Vn.c1": 0.05,   # Metal2..5 endcap over Via2..4
+    "CntB.a": 0.16,  # ContBar width
+    "CntB.a1": 0.34, # ContBar length
+    "CntB.d": 0.07,  # GatPoly enclosure of ContBar
+    "Rppd.a": 0.50,  # rppd width
+    "Rppd.b": 0.18,  # pSD enclosure of rppd GatPoly
+    "Rppd.c": 0.20,  # SalBlock space to Cont on rppd heads
+    "Rppd.e": 0.50,  # rppd length
+    "Sal.c": 0.20,   # SalBlock enclosure of rppd GatPoly
 }
+
+# rppd: sheet resistance, head resistance times width and width bias of the kit's model at typ
+RPPD_SHEET = 260.0
+RPPD_HEAD = 35.0
+RPPD_WIDTH_BIAS = 0.006
 
 # row of the kit's sg13g2_stdcell library
 SITE_WIDTH = 0.48
@@ -65,6 +84,11 @@ PSD_TOP = ROW_HEIGHT - TIE_HEIGHT / 2 - RULES["pSD.d1"]
 NWELL_BOTTOM = 1.75
 NWELL_SIDE = 0.24
 NWELL_TOP = 0.39
+
+# double-height site lo_site_dh: VSS at the bottom and top edges, VDD in the middle, VBN on Metal3
+DH_SITE = "lo_site_dh"
+DH_HEIGHT = 2 * ROW_HEIGHT
+VBN_Y = 1.92
 
 
 def um(value):

@@ -4,8 +4,8 @@ import math
 
 import klayout.db as db
 
-from ..tech import (GRID, LAYERS, NWELL_BOTTOM, NWELL_SIDE, NWELL_TOP, PSD_BOTTOM, PSD_TOP, RAIL_WIDTH,
-                    ROW_HEIGHT, RULES, SITE_WIDTH, TIE_HEIGHT, TIE_PSD, um)
+from ..tech import (DH_HEIGHT, GRID, LAYERS, NWELL_BOTTOM, NWELL_SIDE, NWELL_TOP, PSD_BOTTOM, PSD_TOP,
+                    RAIL_WIDTH, ROW_HEIGHT, RULES, SITE_WIDTH, TIE_HEIGHT, TIE_PSD, VBN_Y, um)
 
 CONT = RULES["Cnt.a"]
 CONT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
@@ -101,7 +101,81 @@ def via1(canvas, x, y):
     canvas.box("Metal2", x - reach, y - side, x + reach, y + side)
 
 
+def via2(canvas, x, y):
+    """Via2 with its Metal2 and Metal3 pads, both running along x."""
+    size = RULES["Vn.a"]
+    canvas.box("Via2", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    reach = size / 2 + RULES["Vn.c1"]
+    side = RULES["Mn.a"] / 2
+    canvas.box("Metal2", x - reach, y - side, x + reach, y + side)
+    canvas.box("Metal3", x - reach, y - side, x + reach, y + side)
+
+
+# rppd load
+def rppd(canvas, x, y, width, length):
+    """An rppd whose body runs along x from x to x + length, y to y + width; returns its two head contacts.
+
+    Each head is GatPoly with a contact bar across the body's width and a Metal1 pad; SalBlock covers the body,
+    pSD and EXTBlock cover it all.  The result is ((x, y) of the left bar, (x, y) of the right bar, pad half
+    sizes (along x, along y)).
+    """
+    if width < RULES["Rppd.a"] or length < RULES["Rppd.e"]:
+        raise ValueError(f"rppd {width} by {length} um is under Rppd.a or Rppd.e")
+    bar = RULES["CntB.a"]
+    head = RULES["Rppd.c"] + bar + RULES["CntB.d"]
+    canvas.box("GatPoly", x - head, y, x + length + head, y + width)
+    canvas.box("PolyRes", x, y, x + length, y + width)
+    canvas.box("SalBlock", x, y - RULES["Sal.c"], x + length, y + width + RULES["Sal.c"])
+    cover = head + RULES["Rppd.b"]
+    canvas.box("pSD", x - cover, y - RULES["Rppd.b"], x + length + cover, y + width + RULES["Rppd.b"])
+    canvas.box("EXTBlock", x - cover, y - RULES["Sal.c"], x + length + cover, y + width + RULES["Sal.c"])
+    ends = []
+    for centre in (x - RULES["Rppd.c"] - bar / 2, x + length + RULES["Rppd.c"] + bar / 2):
+        inset = RULES["CntB.d"]
+        canvas.box("Cont", centre - bar / 2, y + inset, centre + bar / 2, y + width - inset)
+        pad = (bar / 2 + RULES["CntB.d"], width / 2 - inset + RULES["M1.c1"])
+        canvas.box("Metal1", centre - pad[0], y + width / 2 - pad[1], centre + pad[0], y + width / 2 + pad[1])
+        ends.append((centre, y + width / 2))
+    return ends[0], ends[1], pad
+
+
 # well and substrate tie
+def ties(canvas, width, y, kind):
+    """A tie under a rail at y: "p" (substrate, with pSD) or "n" (well), contacts at every site."""
+    half_tie = TIE_HEIGHT / 2
+    canvas.box("Activ", 0, y - half_tie, width, y + half_tie)
+    if kind == "p":
+        canvas.box("pSD", -0.07, y - TIE_PSD, width + 0.07, y + TIE_PSD)
+    for site in range(int(round(width / SITE_WIDTH))):
+        x = (site + 0.5) * SITE_WIDTH
+        canvas.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+def dh_frame(canvas, width):
+    """Rails, ties, NWell, PMOS pSD, VBN track and prBoundary of a double-height cell on lo_site_dh.
+
+    The lower half is a single-height row, the upper half the same row flipped about the VDD rail, so the
+    NWell runs across the middle and VSS is on both outer rails.
+    """
+    half_rail = RAIL_WIDTH / 2
+    for y in (0, DH_HEIGHT):
+        canvas.box("Metal1", 0, y - half_rail, width, y + half_rail)
+        ties(canvas, width, y, "p")
+    canvas.box("Metal1", 0, ROW_HEIGHT - half_rail, width, ROW_HEIGHT + half_rail)
+    ties(canvas, width, ROW_HEIGHT, "n")
+    canvas.box("NWell", -NWELL_SIDE, NWELL_BOTTOM, width + NWELL_SIDE, DH_HEIGHT - NWELL_BOTTOM)
+    canvas.box("pSD", -0.07, PSD_BOTTOM, width + 0.07, PSD_TOP)
+    canvas.box("pSD", -0.07, DH_HEIGHT - PSD_TOP, width + 0.07, DH_HEIGHT - PSD_BOTTOM)
+    side = RULES["Mn.a"] / 2
+    canvas.box("Metal3", 0, VBN_Y - side, width, VBN_Y + side)
+    canvas.box("prBoundary", 0, 0, width, DH_HEIGHT)
+    canvas.label("Metal1.text", "VSS", width / 2, 0)
+    canvas.label("Metal1.text", "VSS", width / 2, DH_HEIGHT)
+    canvas.label("Metal1.text", "VDD", width / 2, ROW_HEIGHT)
+    canvas.label("Metal3.text", "VBN", width / 2, VBN_Y)
+
+
+# well and substrate tie of a single-height row
 def row_frame(canvas, width):
     """Rails, both ties, NWell, pSD of the PMOS half and prBoundary of a single-height cell."""
     height = ROW_HEIGHT
