@@ -147,11 +147,11 @@ class Run:
         return xs
 
 
-def via(half, x, y, stack=True, across=False, alone=True):
+def via(half, x, y, stack=True, across=False, alone=True, m2_across=False):
     """Via1 with its Metal1 pad (long side along y, or along x with across), and Via2 onto Metal3 with stack.
 
     A pad that stands alone is long enough for the least Metal1 area (M1.d); one on a column's Metal1 is not.
-    The Metal2 pad is long enough for the least Metal2 area (M2.d).
+    The Metal2 pad is long enough for the least Metal2 area (M2.d), along y or with m2_across along x.
     """
     long = M1_LONG if alone else VIA_LONG
     if across:
@@ -159,7 +159,10 @@ def via(half, x, y, stack=True, across=False, alone=True):
     else:
         half.box("Metal1", x - VIA_SHORT, y - long, x + VIA_SHORT, y + long)
     via1(half, x, y)
-    half.box("Metal2", x - VIA_LONG, y - M2_LONG, x + VIA_LONG, y + M2_LONG)
+    if m2_across:
+        half.box("Metal2", x - M2_LONG, y - VIA_LONG, x + M2_LONG, y + VIA_LONG)
+    else:
+        half.box("Metal2", x - VIA_LONG, y - M2_LONG, x + VIA_LONG, y + M2_LONG)
     if stack:
         via2(half, x, y)
 
@@ -170,9 +173,9 @@ def track(half, x1, x2, y, layer="Metal3"):
     half.box(layer, min(x1, x2) - VIA_LONG, y - side, max(x1, x2) + VIA_LONG, y + side)
 
 
-def riser(half, x, y1, y2):
+def riser(half, x, y1, y2, end=M2_LONG):
     """A vertical Metal2 wire from y1 to y2 as wide as the via pads it joins, so it leaves no notch."""
-    half.box("Metal2", x - VIA_LONG, min(y1, y2) - M2_LONG, x + VIA_LONG, max(y1, y2) + M2_LONG)
+    half.box("Metal2", x - VIA_LONG, min(y1, y2) - end, x + VIA_LONG, max(y1, y2) + end)
 
 
 def chain(half, kind, x, devices):

@@ -1,16 +1,16 @@
 * lo_cml2cmos_1: CML to CMOS clock converter; Y is high when INP is above INN
 .SUBCKT lo_cml2cmos_1 INP INN VBN Y VDD VSS
 *.PININFO INP:I INN:I VBN:I Y:O VDD:B VSS:B
-* stage 1: rppd loads in the NWell, input pair and tail; op rises with INP
-XR1 VDD on VDD rppd w=0.5u l=3.62u b=0 m=1
-XR2 VDD op VDD rppd w=0.5u l=3.62u b=0 m=1
-MN1 on INP tail VSS sg13_lv_nmos m=1 w=12u l=0.2u ng=15
-MN2 op INN tail VSS sg13_lv_nmos m=1 w=12u l=0.2u ng=15
-MN3 tail VBN VSS VSS sg13_lv_nmos m=1 w=15.3u l=0.2u ng=18
+* stage 1: rppd loads, input pair and tail; op rises with INP
+XR1 VDD on VSS rppd w=0.5u l=3.62u b=0 m=1
+XR2 VDD op VSS rppd w=0.5u l=3.62u b=0 m=1
+MN1 on INP tail VSS sg13_lv_nmos m=1 w=12u l=0.2u ng=10
+MN2 op INN tail VSS sg13_lv_nmos m=1 w=12u l=0.2u ng=10
+MN3 tail VBN VSS VSS sg13_lv_nmos m=1 w=15.3u l=0.2u ng=12
 * hysteresis pair on its own tail
-MN4 on op ltail VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=2
-MN5 op on ltail VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=2
-MN6 ltail VBN VSS VSS sg13_lv_nmos m=1 w=5.1u l=0.2u ng=6
+MN4 on op ltail VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
+MN5 op on ltail VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
+MN6 ltail VBN VSS VSS sg13_lv_nmos m=1 w=5.1u l=0.2u ng=4
 * stage 2: two mirrors of opposite sense, s2p high with op, s2n with on
 MP71 m7 m7 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MP72 s2p m7 VDD VDD sg13_lv_pmos m=1 w=4.8u l=0.13u ng=6

@@ -151,11 +151,12 @@ def ties(canvas, width, y, kind):
         canvas.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
 
 
-def dh_frame(canvas, width):
+def dh_frame(canvas, width, window=None):
     """Rails, ties, NWell, PMOS pSD, VBN track and prBoundary of a double-height cell on lo_site_dh.
 
     The lower half is a single-height row, the upper half the same row flipped about the VDD rail, so the
-    NWell runs across the middle and VSS is on both outer rails.
+    NWell runs across the middle and VSS is on both outer rails. A window (x1, x2) leaves the NWell there to a
+    strip round the middle tie and takes the PMOS pSD away, so tall NMOS fits in both halves.
     """
     half_rail = RAIL_WIDTH / 2
     for y in (0, DH_HEIGHT):
@@ -163,9 +164,15 @@ def dh_frame(canvas, width):
         ties(canvas, width, y, "p")
     canvas.box("Metal1", 0, ROW_HEIGHT - half_rail, width, ROW_HEIGHT + half_rail)
     ties(canvas, width, ROW_HEIGHT, "n")
-    canvas.box("NWell", -NWELL_SIDE, NWELL_BOTTOM, width + NWELL_SIDE, DH_HEIGHT - NWELL_BOTTOM)
-    canvas.box("pSD", -0.07, PSD_BOTTOM, width + 0.07, PSD_TOP)
-    canvas.box("pSD", -0.07, DH_HEIGHT - PSD_TOP, width + 0.07, DH_HEIGHT - PSD_BOTTOM)
+    spans = [(-NWELL_SIDE, width + NWELL_SIDE)] if window is None else \
+        [(-NWELL_SIDE, window[0]), (window[1], width + NWELL_SIDE)]
+    for left, right in spans:
+        canvas.box("NWell", left, NWELL_BOTTOM, right, DH_HEIGHT - NWELL_BOTTOM)
+        canvas.box("pSD", max(left, -0.07), PSD_BOTTOM, min(right, width + 0.07), PSD_TOP)
+        canvas.box("pSD", max(left, -0.07), DH_HEIGHT - PSD_TOP, min(right, width + 0.07), DH_HEIGHT - PSD_BOTTOM)
+    if window is not None:
+        strip = TIE_HEIGHT / 2 + RULES["NW.e"]
+        canvas.box("NWell", window[0], ROW_HEIGHT - strip, window[1], ROW_HEIGHT + strip)
     side = RULES["Mn.a"] / 2
     canvas.box("Metal3", 0, VBN_Y - side, width, VBN_Y + side)
     canvas.box("prBoundary", 0, 0, width, DH_HEIGHT)
