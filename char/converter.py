@@ -8,6 +8,7 @@ of the cell's [[cell]] entry in signoff/localclockcells.toml, so both simulate t
 """
 
 import ast
+import math
 import operator
 import tomllib
 from dataclasses import dataclass
@@ -44,7 +45,7 @@ OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mu
 def level(text, vdd):
     """A level as signoff's configuration writes it ("vdd - 0.3", 0.9) in volts."""
     if isinstance(text, (int, float)) and not isinstance(text, bool):
-        return float(text)
+        return finite(float(text), text)
 
     def value(node):
         if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
@@ -63,7 +64,13 @@ def level(text, vdd):
         tree = ast.parse(text, mode="eval")
     except SyntaxError:
         raise sim.CharError(f"level {text!r} does not parse") from None
-    return value(tree.body)
+    return finite(value(tree.body), text)
+
+
+def finite(value, text):
+    if not math.isfinite(value):
+        raise sim.CharError(f"level {text!r} is not a finite number")
+    return value
 
 
 def entry(name, config=CONFIG):
@@ -83,7 +90,7 @@ def cell_of(name, netlist, description, config=CONFIG):
     levels = found.get("levels", {})
     if any(pin not in levels for pin in pair) or levels[pair[0]] != levels[pair[1]]:
         raise sim.CharError(f"{config.name}: {name} needs the same levels for {pair[0]} and {pair[1]}")
-    if len(levels[pair[0]]) != 2:
+    if not isinstance(levels[pair[0]], list) or len(levels[pair[0]]) != 2:
         raise sim.CharError(f"{config.name}: the levels of {pair[0]} are not [low, high]")
     fixture = found.get("fixture", "")
     ports = sim.subckt_ports(netlist, name)
@@ -98,6 +105,8 @@ def swing(cell, setting):
     low, high = (level(text, setting["vdd"]) for text in cell.levels)
     if not low < high:
         raise sim.CharError(f"{cell.name}: the input levels {cell.levels} do not rise")
+    if low < 0 or high > setting["vdd"]:
+        raise sim.CharError(f"{cell.name}: the input levels {cell.levels} leave 0 to vdd at {setting['vdd']} V")
     return low, high
 
 
@@ -146,8 +155,8 @@ def delay_table(cell, setting, netlist, grid):
     """Y over input slew and load, both edges in one transient, with the supply and input charge of each."""
     vdd = setting["vdd"]
     low, high = swing(cell, setting)
-    lines = body(cell, pair_sources(cell, setting, [(RISE, "rise", "sin"), (FALL, "fall", "sin")]))
-    params = {"sin": grid.slews[0] * 1e-9, "cl": grid.loads[0] * 1e-12}
+    lines = body(cell, pair_sources(cell, setting, [(RISE, "rise", "tin"), (FALL, "fall", "tin")]))
+    params = {"tin": grid.slews[0] * 1e-9, "cl": grid.loads[0] * 1e-12}
     out = cell.net(cell.output)
     sources = [f"v{cell.net(pin)}" for pin in cell.pair]
     control = []
@@ -159,7 +168,7 @@ def delay_table(cell, setting, netlist, grid):
         spans[i] = (a1 - a0, b1 - b0)
         for j, load in enumerate(grid.loads):
             points.append((i, j))
-            control += [f"alterparam sin = {slew * 1e-9:.6g}", f"alterparam cl = {load * 1e-12:.6g}", "reset",
+            control += [f"alterparam tin = {slew * 1e-9:.6g}", f"alterparam cl = {load * 1e-12:.6g}", "reset",
                         TRAN.format(stop=f"{STOP:.6g}")]
             for tag, sense, start in (("a", "rise", RISE - half), ("b", "fall", FALL - half)):
                 for share in (20, 50, 80):
@@ -264,8 +273,8 @@ def read_leakage(log, table, grid=None):
             raise sim.CharError(f"{table.name}: a static power line reads {' '.join(words)!r}")
         k = sim.index(words[0])
         power, y = sim.number(words[1]), sim.number(words[2])
-        if k >= len(meta["states"]):
-            raise sim.CharError(f"{table.name}: state {k} is not one of {len(meta['states'])}")
+        if k >= len(meta["states"]) or k in found:
+            raise sim.CharError(f"{table.name}: state {k} is not one of {len(meta['states'])}, or is printed twice")
         if not holds("rise" if meta["levels"][k] else "fall", y, meta["vdd"]):
             raise sim.CharError(f"{table.name}: Y stands at {y:.3g} V in the state {meta['states'][k]}")
         found[k] = power * 1e12

@@ -262,6 +262,8 @@ class Cell:
                 if not isinstance(related, str) or related not in self.pins:
                     raise CharError(f"{where}: related_pin is not one pin of the cell")
                 key = (pin.name(), kind, related)
+                if self.ff is None and kind != "combinational":
+                    raise CharError(f"{where}: a {kind} arc in a cell with no ff group")
                 if key in self.arcs:
                     raise CharError(f"{where}: two {kind} groups")
                 self.arcs[key] = timing

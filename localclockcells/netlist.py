@@ -52,7 +52,10 @@ def render(cell, set_name="default", name=None, given=None):
         resistor = RESISTOR.match(line)
         if resistor and resistor.group(1) in loads:
             seen.add(resistor.group(1))
-            width = parse("w_n", re.search(r"\bw=(\S+)", line).group(1))
+            found = re.search(r"\bw=(\S+)", line)
+            if found is None:
+                raise ValueError(f"{cell}: resistor {resistor.group(1)} has no w=")
+            width = parse("w_n", found.group(1))
             line = re.sub(r"\bl=\S+", f"l={_um(rppd_length(values['rload'], width))}", line)
         elif resistor:
             raise ValueError(f"{cell}: resistor {resistor.group(1)} takes no parameter in params.toml")

@@ -18,6 +18,7 @@ LENGTHS = {"w_n", "w_p", "l"}
 COUNTS = {"ng", "drive"}
 GRID_NM = 5
 MIN_FINGER = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
+SLACK = 1e-9
 
 
 class ParameterError(ValueError):
@@ -53,10 +54,12 @@ def nm(value_um):
 def rppd_length(resistance, width):
     """Body length in um of an rppd `width` um wide that gives `resistance` ohm by the kit's model at typ, on the
     5 nm grid."""
-    body = resistance - 2 * RPPD_HEAD / width
-    if body <= 0:
-        raise ParameterError(f"an rppd {width} um wide cannot be as low as {resistance:g} ohm")
-    return round(body * (width + RPPD_WIDTH_BIAS) / RPPD_SHEET * 1000 / GRID_NM) * GRID_NM / 1000
+    length = round((resistance - 2 * RPPD_HEAD / width) * (width + RPPD_WIDTH_BIAS) / RPPD_SHEET * 1000 / GRID_NM) \
+        * GRID_NM / 1000
+    if length < RULES["Rppd.e"]:
+        raise ParameterError(f"an rppd {width} um wide and {resistance:g} ohm would be {length:.3f} um long, "
+                             f"under Rppd.e ({RULES['Rppd.e']} um)")
+    return length
 
 
 def rppd_resistance(length, width):
@@ -105,7 +108,8 @@ class CellParams:
         for name, (low, high) in self.range.items():
             value = parse(name, text[name])
             lo, hi = parse(name, low), parse(name, high)
-            if not lo <= value <= hi:
+            # a bound written in other units ("0.4m" for "400u") may parse one rounding step away
+            if not lo - SLACK * abs(lo) <= value <= hi + SLACK * abs(hi):
                 raise ParameterError(f"{name} = {text[name]!r} is outside its range {low} to {high}")
             values[name] = value
         for name, step in self.unit.items():

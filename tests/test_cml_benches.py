@@ -59,7 +59,7 @@ def test_replicas_match_the_cell_loads():
 @pytest.mark.parametrize("edit", [
     pytest.param(lambda text: re.sub(r"(XR1 .*?) w=\S+", r"\1 w=0.6u", text), id="width"),
     pytest.param(lambda text: re.sub(r"(XR2 .*?) l=\S+", r"\1 l=4u", text), id="length"),
-    pytest.param(lambda text: re.sub(r"(XR1 \S+ \S+) \S+", r"\1 VSS", text), id="body"),
+    pytest.param(lambda text: re.sub(r"(XR1 \S+ \S+) \S+", r"\1 VDD", text), id="body"),
     pytest.param(lambda text: re.sub(r"(?m)^XR2 .*\n", "", text), id="load-missing"),
 ])
 def test_replica_check_sees_a_changed_load(edit):

@@ -16,13 +16,30 @@ STEP = 5
 
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
 BOUNDARY = (189, 4)
+# the bias pin of the CML cells runs on its own Metal3 track
+METAL3_PINS = {"VBN"}
 
 
 def cells():
     """The CELLS list of the Makefile."""
     match = re.search(r"^CELLS\s*=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
     return match.group(1).split()
+
+
+def double_height(cell):
+    """Whether the Makefile puts the cell on the double-height site lo_site_dh."""
+    return re.search(rf"^SITE_{re.escape(cell)}\s*=\s*lo_site_dh\s*$", (ROOT / "Makefile").read_text(),
+                     re.MULTILINE) is not None
+
+
+def rails(cell):
+    """(net, y in nm) of every rail: VSS below and VDD above, and on lo_site_dh VSS on top as well."""
+    if double_height(cell):
+        return (("VSS", 0), ("VDD", HEIGHT), ("VSS", 2 * HEIGHT))
+    return (("VSS", 0), ("VDD", HEIGHT))
 
 
 def set_names(cell):
@@ -127,7 +144,7 @@ def test_boundary(gds):
     assert layout.region(BOUNDARY).is_box(), "prBoundary is not a rectangle"
     left, bottom, width, height = layout.size_nm()
     assert (left, bottom) == (0, 0)
-    assert height == HEIGHT
+    assert height == (2 * HEIGHT if double_height(layout.cell) else HEIGHT)
     assert width > 0 and width % SITE == 0, f"width {width / 1000} um is no multiple of {SITE / 1000} um"
 
 
@@ -135,13 +152,14 @@ def test_rails(gds):
     layout = load(*gds)
     width = layout.size_nm()[2]
     metal = layout.region(METAL1)
-    for name, centre in (("VSS", 0), ("VDD", HEIGHT)):
+    for name, centre in rails(layout.cell):
         span = full_width_span(layout, metal, width, centre)
         assert span == (centre - RAIL // 2, centre + RAIL // 2), \
             f"{name} rail spans {span} nm across the full width, expected {RAIL} nm centred on y = {centre} nm"
     box = metal.bbox()
+    top = rails(layout.cell)[-1][1]
     assert round(box.bottom * layout.nm) == -RAIL // 2, "Metal1 below the VSS rail"
-    assert round(box.top * layout.nm) == HEIGHT + RAIL // 2, "Metal1 above the VDD rail"
+    assert round(box.top * layout.nm) == top + RAIL // 2, "Metal1 above the top rail"
     assert round(box.left * layout.nm) >= 0 and round(box.right * layout.nm) <= width, \
         "Metal1 beyond the cell's sides"
 
@@ -150,25 +168,26 @@ def test_supply_labels(gds):
     layout = load(*gds)
     metal = layout.region(METAL1)
     width = layout.size_nm()[2]
-    for name, centre in (("VSS", 0), ("VDD", HEIGHT)):
-        rail = db.Region(db.Box(0, layout.units(centre - RAIL // 2), layout.units(width),
-                                layout.units(centre + RAIL // 2)))
-        net = metal.interacting(rail)
+    for name in {net for net, _ in rails(layout.cell)}:
+        nets = db.Region()
+        for _, centre in (rail for rail in rails(layout.cell) if rail[0] == name):
+            nets += metal.interacting(db.Region(db.Box(0, layout.units(centre - RAIL // 2), layout.units(width),
+                                                       layout.units(centre + RAIL // 2))))
         labels = [text for text in layout.labels(METAL1_TEXT) if text.string == name]
         assert labels, f"no {name} label on Metal1 text (8/25) in the top cell"
         for text in labels:
-            assert any(polygon.inside(db.Point(text.x, text.y)) for polygon in net.each()), \
-                f"{name} label at ({text.x}, {text.y}) is not on the {name} rail's metal"
+            assert any(polygon.inside(db.Point(text.x, text.y)) for polygon in nets.each()), \
+                f"{name} label at ({text.x}, {text.y}) is not on a {name} rail's metal"
 
 
 def test_pin_labels(gds):
     layout = load(*gds)
     cell = layout.cell
-    metal = layout.region(METAL1)
-    labels = layout.labels(METAL1_TEXT)
     for pin in pins(cell):
-        placed = [text for text in labels if text.string == pin]
-        assert placed, f"no {pin} label on Metal1 text (8/25) in the top cell"
+        metal, text_layer = (METAL3, METAL3_TEXT) if pin in METAL3_PINS else (METAL1, METAL1_TEXT)
+        metal = layout.region(metal)
+        placed = [text for text in layout.labels(text_layer) if text.string == pin]
+        assert placed, f"no {pin} label on {text_layer} in the top cell"
         for text in placed:
             assert any(polygon.inside(db.Point(text.x, text.y)) for polygon in metal.each()), \
                 f"{pin} label at ({text.x}, {text.y}) is beside its metal"

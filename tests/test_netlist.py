@@ -146,3 +146,116 @@ def test_divider_fixed_devices_keep_width_and_fingers(set_name):
 def test_fixed_device_without_fingers_fails(case_cells):
     with pytest.raises(ValueError, match="MN2"):
         netlist.render("lo_case_fixed_bad")
+
+
+# the converter: rppd loads follow rload, stage 1 follows itail
+
+CONVERTER = "lo_cml2cmos_1"
+CONVERTER_SETS = [entry["name"] for entry in CellParams.of(CONVERTER).sets]
+CONVERTER_CASES = CASES / "converter"
+TAIL = ["MN1", "MN2", "MN3", "MN4", "MN5", "MN6"]
+
+
+def resistors(text):
+    """rppd name to (nets, {w, l, b, m}) of a CDL."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if line[:1].upper() == "X" and "rppd" in words:
+            found[words[0]] = (words[1:words.index("rppd")], dict(word.split("=", 1) for word in words if "=" in word))
+    return found
+
+
+@pytest.fixture
+def converter_cases(monkeypatch):
+    monkeypatch.setattr(params, "CELLS", CONVERTER_CASES)
+    monkeypatch.setattr(netlist, "CELLS", CONVERTER_CASES)
+
+
+def test_converter_default_equals_committed_cdl():
+    committed = (ROOT / "cells" / CONVERTER / f"{CONVERTER}.cdl").read_bytes()
+    assert netlist.render(CONVERTER).encode() == committed
+
+
+@pytest.mark.parametrize("set_name", CONVERTER_SETS)
+def test_converter_loads_follow_rload(set_name):
+    cell = CellParams.of(CONVERTER)
+    values = cell.check(cell.set(set_name))
+    rendered = resistors(netlist.render(CONVERTER, set_name))
+    committed = resistors((ROOT / "cells" / CONVERTER / f"{CONVERTER}.cdl").read_text())
+    assert set(rendered) == set(committed) == {"XR1", "XR2"}
+    for name, (nets, sizes) in rendered.items():
+        assert nets == committed[name][0]
+        assert sizes["w"] == "0.5u" and sizes["b"] == "0" and sizes["m"] == "1"
+        assert parse("l", sizes["l"]) == pytest.approx(params.rppd_length(values["rload"], 0.5))
+
+
+@pytest.mark.parametrize("set_name, length", [("default", "3.62u"), ("low", "1.675u"), ("high", "4.595u"),
+                                              ("double", "1.675u")])
+def test_converter_load_lengths(set_name, length):
+    rendered = resistors(netlist.render(CONVERTER, set_name))
+    assert rendered["XR1"][1]["l"] == rendered["XR2"][1]["l"] == length
+
+
+@pytest.mark.parametrize("set_name", CONVERTER_SETS)
+def test_converter_tail_scales_with_itail(set_name):
+    cell = CellParams.of(CONVERTER)
+    units = round(cell.check(cell.set(set_name))["itail"] / 200e-6)
+    rendered = devices(netlist.render(CONVERTER, set_name))
+    committed = devices((ROOT / "cells" / CONVERTER / f"{CONVERTER}.cdl").read_text())
+    assert set(rendered) == set(committed)
+    for device, (nets, sizes) in rendered.items():
+        old = committed[device][1]
+        assert nets == committed[device][0], device
+        assert sizes["l"] == old["l"], device
+        if device in TAIL:
+            assert parse("w_n", sizes["w"]) == pytest.approx(parse("w_n", old["w"]) * units), device
+            assert int(sizes["ng"]) == int(old["ng"]) * units, device
+        else:
+            assert sizes == old, device
+
+
+def test_converter_double_tail_by_hand():
+    # twice the default widths; fingers twice those that params.toml gives each 200 uA unit
+    found = devices(netlist.render(CONVERTER, "double"))
+    assert {device: found[device][1]["w"] for device in TAIL} == {
+        "MN1": "24u", "MN2": "24u", "MN3": "30.6u", "MN4": "2u", "MN5": "2u", "MN6": "10.2u"}
+    for device, (finger, fingers) in CellParams.of(CONVERTER).devices["itail"].items():
+        assert found[device][1]["ng"] == str(2 * fingers), device
+        assert parse("w_n", found[device][1]["w"]) == pytest.approx(2 * fingers * parse("w_n", finger)), device
+
+
+def test_converter_lines_other_than_sizes_kept():
+    committed = (ROOT / "cells" / CONVERTER / f"{CONVERTER}.cdl").read_text().splitlines()
+    rendered = netlist.render(CONVERTER, "double").splitlines()
+    assert len(rendered) == len(committed)
+    changed = [old.split()[0] for old, new in zip(committed, rendered) if old != new]
+    assert changed == ["XR1", "XR2"] + TAIL
+
+
+def test_converter_given_values():
+    text = netlist.render(CONVERTER, given={"itail": "400u", "rload": "2.5k"})
+    assert resistors(text)["XR1"][1]["l"] == "4.595u"
+    committed = devices((ROOT / "cells" / CONVERTER / f"{CONVERTER}.cdl").read_text())
+    assert int(devices(text)["MN3"][1]["ng"]) == 2 * int(committed["MN3"][1]["ng"])
+
+
+@pytest.mark.parametrize("given, name", [({"rload": "995"}, "rload"), ({"itail": "300u"}, "itail")])
+def test_converter_bad_value_renders_nothing(given, name):
+    with pytest.raises(ParameterError, match=name):
+        netlist.render(CONVERTER, given=given)
+
+
+def test_rppd_not_in_params_fails(converter_cases):
+    with pytest.raises(ValueError, match="resistor XR3 takes no parameter"):
+        netlist.render("lo_case_rppd_extra")
+
+
+def test_rload_device_not_in_cdl_fails(converter_cases):
+    with pytest.raises(ValueError, match="names devices not in the CDL: XR2"):
+        netlist.render("lo_case_rppd_missing")
+
+
+def test_rload_device_without_width_fails(converter_cases):
+    with pytest.raises(ValueError, match="XR2"):
+        netlist.render("lo_case_rppd_no_width")

@@ -287,3 +287,91 @@ def test_iverilog_compiles_generated_model(tmp_path):
     others = [line for line in result.stderr.splitlines() if "Timing checks are not supported" not in line]
     assert not others, result.stderr
     assert result.stderr.count("Timing checks are not supported") == 6
+
+
+# a combinational cell: the converter's two arcs of Y
+
+CONVERTER_LIB = Path(__file__).resolve().parent / "cases" / "converter" / "combinational.lib"
+CONVERTER = "lo_case_conv"
+
+
+def converter_text(tmp_path, old=None, new=None, count=1):
+    """The converter case Liberty, with old replaced by new as often as count says."""
+    text = CONVERTER_LIB.read_text()
+    if old is not None:
+        assert text.count(old) == count, old
+        text = text.replace(old, new)
+    path = tmp_path / "converter.lib"
+    path.write_text(text)
+    return path
+
+
+def test_combinational_arcs_at_second_slew_and_load():
+    # cell_rise and cell_fall at 0.1 ns and 0.01 pF: 0.0764 and 0.0817 from INP, 0.0789 and 0.0851 from INN
+    library = specify.read_liberty(CONVERTER_LIB)
+    cell = specify.Cell(library, CONVERTER, CONVERTER_LIB)
+    paths, checks = cell.statements()
+    assert paths == ["(INP => Y) = (0.076, 0.082);", "(INN => Y) = (0.079, 0.085);"]
+    assert checks == []
+    assert cell.grid == {(Decimal("0.1"), Decimal("0.01"))}
+
+
+def test_combinational_model_block(tmp_path):
+    folder = tmp_path / "cells" / "lo_cml2cmos_1"
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "lo_cml2cmos_1" / "lo_cml2cmos_1.v", folder)
+    path = converter_text(tmp_path, CONVERTER, "lo_cml2cmos_1", count=2)
+    specify.rewrite(path, ["lo_cml2cmos_1"], tmp_path / "cells")
+    text = (folder / "lo_cml2cmos_1.v").read_text()
+    assert "delays at 0.1 ns slew and 0.01 pF load" in text
+    assert "\tspecify\n\t\t(INP => Y) = (0.076, 0.082);\n\t\t(INN => Y) = (0.079, 0.085);\n\tendspecify\n" in text
+    assert "assign Y = INP & ~INN;" in text
+
+
+def test_combinational_cell_without_combinational_arc_fails(tmp_path):
+    path = converter_text(tmp_path, "timing_type : combinational;", "timing_type : rising_edge;", count=2)
+    with pytest.raises(CharError, match="no ff group"):
+        statements(path, CONVERTER)
+
+
+def test_combinational_cell_without_timing_fails(tmp_path):
+    text = CONVERTER_LIB.read_text()
+    start = text.index("      timing () {")
+    end = text.index("\n    }\n  }\n}")
+    path = tmp_path / "converter.lib"
+    path.write_text(text[:start] + text[end + 1:])
+    with pytest.raises(CharError, match="no ff group has no combinational arc"):
+        statements(path, CONVERTER)
+
+
+def test_edge_arc_in_a_cell_without_ff_fails(tmp_path):
+    path = converter_text(tmp_path, "timing_type : combinational;", "timing_type : rising_edge;", count=2)
+    path.write_text(path.read_text().replace("timing_type : rising_edge;", "timing_type : combinational;", 1))
+    with pytest.raises(CharError):
+        statements(path, CONVERTER)
+
+
+def test_combinational_arc_beside_an_ff_group_fails(tmp_path):
+    # a combinational Q from D in the flip-flop, with tables on the grid of the others
+    arc = "\n".join([
+        'function : "IQ";',
+        "      timing () {",
+        '        related_pin : "D";',
+        "        timing_type : combinational;",
+        *[line for kind in ("cell_rise", "cell_fall") for line in (
+            f"        {kind} (delay_template_5x5) {{",
+            '          index_1 ("0.02, 0.05");',
+            '          index_2 ("0.001, 0.004");',
+            '          values ("0.1, 0.2", "0.3, 0.4");',
+            "        }")],
+        "      }",
+    ])
+    with pytest.raises(CharError, match="a combinational arc of pin Q in a cell with an ff group"):
+        statements(edited(tmp_path, 'function : "IQ";', arc))
+
+
+def test_ff_group_in_the_converter_fails(tmp_path):
+    ff = '    ff (IQ, IQN) {\n      clocked_on : "INP";\n      next_state : "INN";\n    }\n  }\n}'
+    path = converter_text(tmp_path, "\n  }\n}", "\n" + ff)
+    with pytest.raises(CharError):
+        statements(path, CONVERTER)
