@@ -2,6 +2,8 @@ CELLS = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1 lo_cml2cmos_1
 
 # site of each cell that is not on the kit's CoreSite
 SITE_lo_cml2cmos_1 = lo_site_dh
+# a converter takes its input levels and VBN fixture from its [[cell]] entry of the sign-off configuration
+CHAR_DEPS_lo_cml2cmos_1 = signoff/localclockcells.toml
 
 export PDK = ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -16,7 +18,7 @@ LEFCUTS = localclockcells/lefcuts.py
 CHAR = $(wildcard char/*.py) signoff/localclockcells.limits.toml
 
 # characterised cells of each corner, and the Liberty file each corner writes
-CHARACTERISED_typ = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1
+CHARACTERISED_typ = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1 lo_cml2cmos_1
 CHARACTERISED_slow = $(CHARACTERISED_typ)
 CHARACTERISED_hot = $(CHARACTERISED_typ)
 LIBNAME_typ = localclockcells_typ_1p20V_25C
@@ -74,7 +76,7 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 endef
 
 define char_rules
-build/char/$(2)/$(1).json: build/extracted/$(1).spice cells/$(1)/char.toml $(CHAR)
+build/char/$(2)/$(1).json: build/extracted/$(1).spice cells/$(1)/char.toml $(CHAR) $(CHAR_DEPS_$(1))
 	$(PYTHON) -m char $(1) $(2) --jobs $(JOBS)
 endef
 

@@ -22,6 +22,8 @@ RISE = 1.0e-9
 FALL = 3.0e-9
 STOP = 4.6e-9
 QUIET = 0.2e-9
+SETTLE_STOP = 4e-9
+SETTLE_AVERAGE = 0.5e-9
 TRAN = "tran 1p {stop} 0 50p"
 
 
@@ -242,7 +244,12 @@ def read_delay(log, table, grid):
 
 
 def leakage_table(cell, setting, netlist, grid):
-    """The DC power of both static states of the pair; the fixture's reference is not counted."""
+    """The static power of both states of the pair; the fixture's reference is not counted.
+
+    Each state is held from a start at zero (uic) until it has settled, and the power is the mean over the last
+    SETTLE_AVERAGE. An operating point would do the same, but at the slow corner ngspice first finds the PSP
+    models' noise nodes singular and gets there only by gmin stepping.
+    """
     vdd = setting["vdd"]
     low, high = swing(cell, setting)
     params = {"vp": low, "vn": high, "cl": grid.loads[0] * 1e-12}
@@ -251,11 +258,15 @@ def leakage_table(cell, setting, netlist, grid):
     states = [(high, low), (low, high)]
     control = []
     for k, (vp, vn) in enumerate(states):
-        power = " ".join(f"- ({value:.6g}) * i({source})" for value, source in
-                         ((vdd, "vvdd"), (vp, f"v{cell.net(cell.pair[0])}"), (vn, f"v{cell.net(cell.pair[1])}")))
-        control += [f"alterparam vp = {vp:.6g}", f"alterparam vn = {vn:.6g}", "reset", "op",
-                    f"let p = {power}", f"let y = v({cell.net(cell.output)})", f'echo "@leak {k} $&p $&y"',
-                    "destroy all"]
+        control += [f"alterparam vp = {vp:.6g}", f"alterparam vn = {vn:.6g}", "reset",
+                    f"tran 1p {SETTLE_STOP:.6g} 0 50p uic"]
+        for name, (value, source) in zip(("pdd", "pp", "pn"), (
+                (vdd, "vvdd"), (vp, f"v{cell.net(cell.pair[0])}"), (vn, f"v{cell.net(cell.pair[1])}"))):
+            control.append(f"meas tran {name} avg i({source}) from={SETTLE_STOP - SETTLE_AVERAGE:.6g} "
+                           f"to={SETTLE_STOP:.6g}")
+        control += [f"let p = -({vdd:.6g} * pdd + {vp:.6g} * pp + {vn:.6g} * pn)",
+                    f"meas tran y find v({cell.net(cell.output)}) at={SETTLE_STOP:.6g}",
+                    f'echo "@leak {k} $&p $&y"', "destroy all"]
     first, second = cell.pair
     meta = {"states": [f"{first}&!{second}", f"!{first}&{second}"], "levels": [1, 0], "vdd": vdd}
     return Table("leakage", deck(f"{cell.name} static power", setting, netlist, params, lines, control),
