@@ -11,7 +11,7 @@ XMB vbn vbn 0 0 sg13_lv_nmos w=5.1u l=0.2u ng=4
 Vinp inp 0 sin({cm} 0.1 {freq})
 Vinn inn 0 sin({cm} -0.1 {freq})
 * PRE_B released 1.25 input periods in
-Vpre pre_b 0 pwl(0 0 {1.25/freq} 0 {1.25/freq+20p} {vdd})
+Vpre pre_b 0 pulse(0 {vdd} {1.25/freq} 20p 20p 1 2)
 
 Xconv inp inn vbn clk vdd vss lo_cml2cmos_1
 Xdut clk pre_b q q_n vdd vss lo_tspc_div2_1
@@ -38,7 +38,7 @@ while point < 19
   alterparam freq = $&hz
   reset
   let tstop = 26/hz
-  let tmax = 1/hz/50
+  let tmax = 1/hz/47
   tran $&tmax $&tstop 0 $&tmax
   wrdata chain_{$&point}.txt v(q) v(q1) v(q2) v(vdd) v(clk)
   let point = point + 1

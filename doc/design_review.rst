@@ -46,15 +46,20 @@ in the order the issues are taken.
    * - R5
      - The plain rppd reference falls under 140 uA at slow; the tail node of lo_cml2cmos_1 is too low.
      - VGS/R reference with start-up; tail and input pair sized for slow.
-     - Open: lo_cml2cmos_1 (issue 6) and lo_cmlbias_1.
+     - lo_cml2cmos_1 (doc/cml2cmos.rst): the tail's Vgs - Vth at 260 uA at slow is 0.143 V and the tail node
+       0.381 V at slow with both inputs at 0.88 V, in the schematic sizing runs; ``cml2cmos_dc.tail_ua`` in the
+       library run. Open: lo_cmlbias_1 and its power-up bench.
    * - R6
      - An idle CML clock parks lo_cml2cmos_1 near its trip point.
      - A defined output at zero differential input.
-     - Open: row cml2cmos_failsafe (issue 6).
+     - Row cml2cmos_failsafe (``cml2cmos_dc.idle_ok``, 30 mismatch samples at typ and slow, extracted): passes.
+       The cell has hysteresis, so the bench brings the inputs to equal from both sides.
    * - R7
      - tail_ua read in the AC benches includes switching current.
      - tail_ua from the DC benches.
-     - Open: issue 6, and lo_cmos2cml_1.
+     - ``cml2cmos_dc`` reads tail_ua as the sum of both load currents, through replica rppd loads held at the
+       loads' voltages, with static inputs; tests/test_cml_benches.py holds it to the mirror ratio (4 units of
+       50 uA) by hand. Open: lo_cmos2cml_1.
    * - R8
      - Characterisation with the kit's grids costs more than CI has.
      - 5x5 and 3x3 tables, bracketed bisection, one ngspice process per table.
@@ -74,7 +79,8 @@ in the order the issues are taken.
    * - R11
      - A 40% converter duty breaks the loaded divider.
      - Duty held to 45 to 55%; chain bench.
-     - Open: issue 6.
+     - Benches ``cml2cmos_ac`` (duty inside 45 to 55% at every grid point counted) and ``chain``. After
+       extraction the converter misses both rates (doc/cml2cmos.rst), so the rows stand in signoff/pending.
    * - R12
      - Same-named subcells collapse when ORFS merges cell GDS.
      - Flat cell GDS, or subcells prefixed by the cell's name.

@@ -151,3 +151,53 @@ def test_no_cell_fails(tmp_path):
     run = dc_bench(tmp_path, stand_in=False)
     assert run.returncode != 0 or run.errors
     assert "polarity" not in run.figures
+
+
+# tail current against the mirror ratio, by hand
+
+RECORDED = CASES / "cml2cmos_dc_typ.log"
+UNIT_CURRENT_UA = 50.0
+
+
+def widths(text, names):
+    """Total w in um of the named M cards of a CDL or deck."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            found[words[0]] = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
+    assert set(found) == set(names), f"{sorted(set(names) - set(found))} missing"
+    return found
+
+
+def mirror_ratio():
+    """Tail width (the pair's and the hysteresis pair's) over the width of the bias diode in the bench."""
+    tails = widths(CDL.read_text(), {"MN3", "MN6"})
+    diode = widths((BENCHES / "cml2cmos_dc.sp").read_text(), {"XMB"})["XMB"]
+    return (tails["MN3"] + tails["MN6"]) / diode
+
+
+def recorded(name, text):
+    found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+def test_tail_current_follows_the_mirror_ratio():
+    # four units of 5.1 um under one diode of 5.1 um at 50 uA: 200 uA, and the typical run gave 200.8 uA
+    assert mirror_ratio() == pytest.approx(4.0)
+    tail = recorded("tail_ua", RECORDED.read_text())
+    assert tail == pytest.approx(mirror_ratio() * UNIT_CURRENT_UA, rel=0.05)
+
+
+def test_tail_current_is_the_sum_of_both_loads():
+    # the replica sources read the two load currents; their sum is the figure
+    text = RECORDED.read_text()
+    loads = [float(re.search(rf"^{name}#branch\s+(\S+)$", text, re.MULTILINE).group(1)) for name in ("vp", "vn")]
+    assert recorded("tail_ua", text) == pytest.approx(1e6 * sum(loads), rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["tail_ua = \n", "tail_ua = 1.0\ntail_ua = 2.0\n", ""])
+def test_a_garbled_record_fails(tmp_path, garble):
+    with pytest.raises(AssertionError):
+        recorded("tail_ua", re.sub(r"(?m)^tail_ua = .*\n", garble, RECORDED.read_text()))
