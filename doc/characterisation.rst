@@ -157,6 +157,30 @@ and stage 3 then conducts from VDD to VSS. The DC solution draws 13.9 uW (11.6 u
 leakage in Liberty is set by that state. A divider whose clock is to stop should have PRE_B held low, where it
 draws under 0.4 nW at typ with CLK at either level; with CLK stopped low and PRE_B high it draws 40 nW.
 
+The converter
+~~~~~~~~~~~~~
+
+lo_cml2cmos_1 has no clock and no state, so its ``char.toml`` names it a converter, with the pair INP and INN and
+the output Y, and ``char/converter.py`` runs two decks instead of the flip-flop's tables. The input levels and
+the fixture that biases VBN are read from the cell's ``[[cell]]`` entry in ``signoff/localclockcells.toml``, so
+our runs and signoff's ``arcs`` drive the same circuit: the pair switches between vdd - 0.3 V and vdd - 0.1 V, and
+VBN comes from an ideal 50 uA, fed from ground, into one bias unit.
+
+- The delay deck starts with INP low and INN high, ramps both across at 1 ns (Y rises) and back at 3 ns (Y
+  falls). The input slew is 20 to 80% of the 0.2 V swing, and the delay runs from the crossing of the pair to Y
+  at half VDD. The same runs give the supply energy of each edge, less the static current of the state it ends
+  in and the load's CV2 on the rise, and the charge of each input, whose mean over the smallest load is the pin
+  capacitance.
+- The static power of both states is the mean supply power over the last 0.5 ns of a 4 ns transient started at
+  zero (``uic``). An operating point gives the same (701.1 against 698.7 uW at typ, 0.35% apart, on the first
+  layout), but at slow ngspice first finds the noise nodes of the PSP models singular and gets there only by
+  gmin stepping, which the characteriser takes as an error.
+
+The Liberty group has a combinational arc from INP (positive unate) and one from INN (negative unate) with the
+same tables, because the pair switches together, and Y's function is ``INP&!INN``. With ``legal = "INP ^ INN"``
+signoff's ``logic`` drives only the two states where the pair differs. VBN is an input with a direction only
+(``bias = {VBN = "open"}``, the fixture drives it). A converter costs about 0.4 CPU-minutes a corner.
+
 Results
 -------
 
@@ -317,6 +341,11 @@ table. ``make lib`` runs one cell at a time with 8 workers on this machine's 8 c
      - 5.45
      - 5.10
      - 5.11
+   * - lo_cml2cmos_1
+     - 2
+     - 0.38
+     - 0.41
+     - 0.42
 
 The whole run took 53.4 CPU-minutes and 7 min 29 s of wall time, inside the 60 CPU-minutes that the library
 may take at three corners (review R8), with 6.6 left for the cells still to come. The characterise stage of two
@@ -325,7 +354,12 @@ corner varied by up to 18% between runs of the same code (lo_tspc_dfsbp_1 at typ
 in two runs on this machine), so the budget has no room for error. A flip-flop is to be brought to about 4
 CPU-minutes a corner before the drive-2 cells join (review N2).
 
-On two cores (``taskset -c 0,1 make lib JOBS=2`` in a fresh clone, the same code) the run took 59.8 CPU-minutes
+The converter's row is from its own runs with 4 workers after its last change of size. A ``make lib JOBS=5`` of all
+four cells, run while other simulations shared the machine, took 35.6 CPU-minutes (1.3 of them the converter's),
+so the CPU time of a table depends on what else the machine does, and the 8-worker figures above are the ones
+to plan with. The converter adds about 1.2 CPU-minutes to them.
+
+On two cores (``taskset -c 0,1 make lib JOBS=2`` in a fresh clone, the code before the converter) the run took 59.8 CPU-minutes
 and 30 min 18 s of wall time, and wrote the same three files to the last digit. Per cell and corner the CPU time
 lay between 7% below and 22% above that of the 8-worker run, and in total the budget is used up.
 

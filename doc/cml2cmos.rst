@@ -34,7 +34,7 @@ rppd loads (XR1, XR2, 0.5 um wide, about 2 kohm) and a tail of three bias units 
 (MN4, MN5) on the two outputs ``op`` and ``on`` takes a fourth unit (MN6) on its own tail ``ltail`` and gives the
 stage a hysteresis of about 12 mV (differential, measured by the DC sweep of ``cml2cmos_dc``). Stage 2 is two
 current mirrors without a tail that work in opposite sense: MN71 and MN72 compare op with on against a PMOS mirror
-(MP71 diode, MP72 output at twice its width) and drive ``s2p``, and MN81, MN82 with MP81, MP82 drive ``s2n`` the
+(MP71 diode, MP72 output of eight fingers against three) and drive ``s2p``, and MN81, MN82 with MP81, MP82 drive ``s2n`` the
 other way. Two inverters make ``yb`` and ``ya`` from them, and a weak cross-coupled inverter pair (MN11, MP11,
 MN12, MP12) pulls the two onto one crossing, so the slow edge of one mirror is averaged with the fast edge of the
 other. The output inverter drives Y from yb, and its twin on ya (output ``yd``) keeps the two paths equally
@@ -47,14 +47,19 @@ head, at typ), so "2k" draws 3.62 um. Stage 2 keeps its sizes.
 
 Three review findings shaped the circuit:
 
-* The tail device is sized for Vgs - Vth of at most 0.15 V at 260 uA at slow (0.143 V in the schematic run of the
-  sizing), and the 0.2 um pair keeps the tail node at 0.381 V at slow with both inputs at 0.88 V (review R5).
-  At 0.2 um the threshold of the kit's lv NMOS is lower than at 0.13 um, so the longer pair needs less width for
-  the same tail node.
+* The tail device is sized for a saturation voltage of at most 0.15 V at 260 uA at slow, taken as Vgs - Vth, and
+  the 0.2 um pair keeps the tail node at 0.35 V or more at slow with both inputs at 0.88 V (review R5). At 0.2 um
+  the threshold of the kit's lv NMOS is lower than at 0.13 um, so the longer pair needs less width for the same
+  tail node. ``benches/sizing/cml2cmos_tail.py`` measures both (table below). The PSP model's own saturation
+  voltage ``vdss`` of the tail at 260 uA is 0.20 V at slow and does not fall below about 0.16 V however wide the
+  tail is made, since it floors at a few kT/q at 125 C; we held the classic Vgs - Vth to the 0.15 V.
 * With the inputs equal the output sits at a rail (review R6). The hysteresis keeps the last state where the
   mismatch offset is smaller than the trip point, and elsewhere the offset takes Y to a rail. The worst trip point
   seen over 30 mismatch samples was 31 mV in the schematic runs, well inside the 100 mV of the DC test.
-* The duty cycle is held near 50% by the symmetric second stage (review R11).
+* The duty cycle is held near 50% by the symmetric second stage (review R11). The centre of each mirror stage is
+  set by the ratio of the mirror current to the current of its output NMOS, so MN72 and MN82 (four fingers of
+  0.425 um) were chosen on the extracted netlist as the best compromise between typ and slow: 0.42 um passes
+  4.5 GHz at typ but fails 3 GHz at slow.
 
 The bias cell lo_cmlbias_1 does not exist yet. Until it does, every bench and the characteriser bias VBN with an
 ideal 50 uA into a diode-connected NMOS of one unit (the device the bias cell will use), fed from ground, so its
@@ -75,3 +80,110 @@ frame and rppd primitive in localclockcells/primitives.
 A first layout with short (0.85 um) stage-1 fingers in the normal NMOS band was 28.8 um wide and put 16.5 fF of
 wiring on op and on; on the extracted netlist at typ it reached 3.0 GHz with a delay of 284 ps. The window layout
 is 25.4 um wide, puts 8 to 10 fF on op and on, and reached 3.5 GHz and 244 ps on the same bench.
+
+Figures
+-------
+
+Every figure below is from the extracted layout (``signoff run signoff/localclockcells.toml``, the run that made
+this table, with the sizes now committed) unless it says schematic. The DC bench drives INP and INN 100 mV each
+side of vdd - 0.2 V; the AC bench drives complementary sines of 200 mV peak to peak about it, with 10 fF on Y;
+the chain bench drives lo_tspc_div2_1, whose Q and Q_N each clock another divider.
+
+.. list-table:: lo_cml2cmos_1 after extraction
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - figure
+     - typ
+     - slow
+     - row
+   * - Y swing over +-100 mV of input (``cml2cmos_dc.swing_frac``)
+     - 1.00
+     - 1.00
+     - at least 0.9, met
+   * - polarity, 30 mismatch samples
+     - 30 of 30
+     - 30 of 30
+     - every sample, met
+   * - Y within 10% of a rail at INP = INN, from both sides, 30 samples
+     - 30 of 30
+     - 30 of 30
+     - every sample, met
+   * - tail current, static inputs (``cml2cmos_dc.tail_ua``)
+     - 200.8 uA
+     - 183.7 uA
+     - 140 to 260 uA, met
+   * - hysteresis, differential, DC sweep up and down
+     - 8.5 mV
+     - 5.5 mV
+     - printed only; 0 to 12.0 mV over the 60 samples
+   * - delay, input crossing to Y at half VDD, slower edge, 1 GHz sine
+     - 236.3 ps
+     - 323.7 ps
+     - at most 250 ps, missed at slow
+   * - highest rate with full swing and 45 to 55% duty (``cml2cmos_ac``)
+     - 4.0 GHz
+     - 3.0 GHz
+     - 5 GHz typ missed, 3 GHz slow met
+   * - chain: highest rate at which the loaded divider divides with full swing
+     - 3.5 GHz
+     - 2.5 GHz
+     - 5 and 3 GHz, missed
+   * - supply current with static inputs (both states)
+     - 808 uA
+     - 452 uA
+     - none; 1874 uW at hot
+   * - input capacitance of INP or INN (Liberty)
+     - 30.8 fF
+     - 29.3 fF
+     - none
+
+The reference current of the bias stand-in flows from ground and is in none of these figures. The tail current
+follows the mirror ratio: four units of 5.1 um under one diode of 5.1 um at 50 uA give 200 uA by hand, and the
+typical run gives 200.8 uA (tests/test_cml_benches.py holds the recorded run to the hand figure within 5%).
+At slow it is 8% lower, as the tail node (0.39 V) sits below the diode's drain voltage.
+
+.. list-table:: Tail of review R5 (``python3 benches/sizing/cml2cmos_tail.py --corner slow`` and ``--corner typ``)
+   :header-rows: 1
+   :widths: 50 16 16
+
+   * - figure
+     - typ
+     - slow
+   * - tail node with both inputs at vdd - 0.2 V, extracted and schematic alike
+     - 0.491 V
+     - 0.387 V
+   * - Vgs - Vth of the whole tail (20.4 um / 0.2 um) at 65 uA a unit, drain at 0.35 V
+     - 0.125 V
+     - 0.139 V
+   * - PSP ``vdss`` of the same device
+     - 0.168 V
+     - 0.201 V
+
+Schematic against layout
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic, with the sizes first chosen (the same stage 1, a smaller stage 2), the converter reached
+5.5 GHz at typ and 3 GHz at slow in the sizing runs, with a slower-edge delay of 200 and 280 ps (1 GHz sine).
+With those sizes the first layout reached 3.5 and 2.5 GHz, and the stage 2 now committed was sized on the
+extracted netlist to get back to 4.0 and 3.0 GHz. Extraction costs a grid step or more because stage 1 swings only about 0.2 V each side at
+5 GHz, and the mirror nodes m7 and m8 barely move, so each mirror's output is pulled by its output NMOS alone
+against a fixed PMOS current and its centre is set by a current ratio. At 5 GHz the duty then runs from 30 to 70%
+depending on that ratio. At slow each of the four stages (op and on, s2p and s2n, yb and ya, Y) takes 70 to 90 ps.
+Wider mirror devices that the sizing runs on the extracted netlist tried (MN71 doubled or tripled) reached 268 ps
+at slow, still over the 250 ps, and the layout does not yet draw MN71 with more than one finger.
+
+What the rows need is a second stage whose centre does not depend on a current ratio, or one stage fewer with
+the duty restored some other way; the attempts on the schematic that dropped the ya/yb stage gained 35 to 60 ps
+but lost the duty at 5 GHz (62%), because a single mirror path has one slow edge. Until then the rate, delay and
+chain rows stand in signoff/pending with the figures above.
+
+The chain's clock has the converter's own duty; unlike the toggle bench, the bench does not skew the source to 45
+and 55%.
+
+Area and power
+~~~~~~~~~~~~~~
+
+The cell is 27.36 by 7.56 um (206.8 um2). Stage 1 with its 20.4 um tail and 12 um pairs takes 13.7 um of the width,
+the second stage and the inverters the rest. It draws 0.97 mW at typ with static inputs, most of it in the two
+class-A mirrors, which always conduct; stage 1 takes 0.24 mW.

@@ -46,9 +46,9 @@ in the order the issues are taken.
    * - R5
      - The plain rppd reference falls under 140 uA at slow; the tail node of lo_cml2cmos_1 is too low.
      - VGS/R reference with start-up; tail and input pair sized for slow.
-     - lo_cml2cmos_1 (doc/cml2cmos.rst): the tail's Vgs - Vth at 260 uA at slow is 0.143 V and the tail node
-       0.381 V at slow with both inputs at 0.88 V, in the schematic sizing runs; ``cml2cmos_dc.tail_ua`` in the
-       library run. Open: lo_cmlbias_1 and its power-up bench.
+     - lo_cml2cmos_1 (doc/cml2cmos.rst): ``benches/sizing/cml2cmos_tail.py`` gives the tail's Vgs - Vth at
+       260 uA at slow as 0.139 V and the tail node at slow with both inputs at 0.88 V as 0.387 V;
+       ``cml2cmos_dc.tail_ua`` in the library run. Open: lo_cmlbias_1 and its power-up bench.
    * - R6
      - An idle CML clock parks lo_cml2cmos_1 near its trip point.
      - A defined output at zero differential input.

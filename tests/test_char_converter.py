@@ -385,8 +385,10 @@ def test_empty_log_fails(delay):
 def test_leakage_deck(leakage):
     assert leakage.meta["states"] == ["INP&!INN", "!INP&INN"]
     assert "set num_threads=1" in leakage.deck
-    assert "alterparam vp = 1.1\nalterparam vn = 0.9\nreset\nop\n" in leakage.deck
-    assert "let p = - (1.2) * i(vvdd) - (1.1) * i(vinp) - (0.9) * i(vinn)" in leakage.deck
+    assert "alterparam vp = 1.1\nalterparam vn = 0.9\nreset\ntran 1p 4e-09 0 50p uic\n" in leakage.deck
+    assert "meas tran pdd avg i(vvdd) from=3.5e-09 to=4e-09" in leakage.deck
+    assert "let p = -(1.2 * pdd + 1.1 * pp + 0.9 * pn)" in leakage.deck
+    assert "let p = -(1.2 * pdd + 0.9 * pp + 1.1 * pn)" in leakage.deck
 
 
 def leak_log(*lines):
@@ -531,3 +533,26 @@ def test_results_read_by_the_converter_make_the_group(case_root, delay, leakage)
     pins = {pin.name(): pin for pin in library.children("cell")[0].children("pin")}
     assert pins["INP"].attributes["capacitance"] == "0.011"
     assert specify.Cell(library, CELL, "case.lib").statements()[0][0] == "(INP => Y) = (0.070, 0.065);"
+
+
+def test_leakage_state_printed_twice_fails(leakage):
+    with pytest.raises(sim.CharError, match="printed twice"):
+        leakage.read(leak_log("@leak 0 3.6e-04 1.19", "@leak 0 3.6e-04 1.19", "@leak 1 3.4e-04 0.004"), leakage)
+
+
+@pytest.mark.parametrize("text", ["1e400", "-1e400"])
+def test_level_that_is_not_finite_fails(text):
+    with pytest.raises(sim.CharError, match="finite"):
+        converter.level(text, 1.2)
+
+
+@pytest.mark.parametrize("levels, fails", [(["vdd - 0.3", "vdd + 0.001"], True), (["vdd - 0.3", "vdd"], False),
+                                           (["-0.001", "vdd - 0.1"], True), (["0", "vdd - 0.1"], False)])
+def test_levels_stay_inside_the_supply(levels, fails):
+    cell = converter.Cell(name="lo_case_conv", ports=["INP", "INN", "VBN", "Y", "VDD", "VSS"], pair=["INP", "INN"],
+                          output="Y", levels=levels, fixture=[], bias=["VBN"])
+    if fails:
+        with pytest.raises(sim.CharError, match="leave 0 to vdd"):
+            converter.swing(cell, {"vdd": 1.2})
+    else:
+        converter.swing(cell, {"vdd": 1.2})

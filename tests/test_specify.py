@@ -188,7 +188,9 @@ def test_garbled(tmp_path, old, new, message):
 def test_truncated(tmp_path):
     path = tmp_path / "truncated.lib"
     lines = LIB.read_text().split("\n")
-    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    # cut just after a group opens, past the middle, so the file ends with whole statements and open groups
+    cut = next(index for index, line in enumerate(lines) if index > len(lines) // 2 and line.strip().startswith("pin ("))
+    path.write_text("\n".join(lines[:cut + 1]) + "\n")
     result = run(path, CELL, "--models", models(tmp_path))
     assert result.returncode != 0
     assert "is never closed" in result.stderr

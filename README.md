@@ -13,6 +13,7 @@ their parameters as strings (`w_n = "0.5u"`, `ng = "1"`), as the kit's own PCell
 | lo_tspc_dfsbp_1 | CLK D PRE_B Q Q_N | Q takes D at the rising CLK edge, and PRE_B low holds Q_N high (Q low) |
 | lo_mtspc_dfsbp_1 | CLK D PRE_B Q Q_N | as lo_tspc_dfsbp_1, with the MTSPC PMOS that stops node b from being recharged while D is low |
 | lo_tspc_div2_1 | CLK PRE_B Q Q_N | Q toggles at each rising CLK edge, and PRE_B low holds Q_N high (Q low) |
+| lo_cml2cmos_1 | INP INN VBN Y | Y is high when INP is above INN; a CML clock pair in, a CMOS clock out |
 
 Against the kit's static flip-flop with the same function and output drive, sg13g2_dfrbp_1:
 
@@ -28,9 +29,18 @@ Our delays are from `signoff sim signoff/localclockcells.toml delays --corner ty
 between the 1 fF and 23.4 fF loads. Unlike the kit's cell, ours is dynamic: it keeps its state only while the
 clock runs, so it is meant for clock dividers and counters that are always clocked, not for general registers.
 
-Every cell also has VDD and VSS on Metal1 rails, and sits on the kit's CoreSite (3.78 um high, 0.48 um pitch),
-so it abuts the kit's sg13g2_stdcell cells in every flip. The ranges and corner sets of each cell's parameters
-are in `cells/CELL/params.toml`.
+Every cell also has VDD and VSS on Metal1 rails. The flip-flops and the divider sit on the kit's CoreSite
+(3.78 um high, 0.48 um pitch), so they abut the kit's sg13g2_stdcell cells in every flip. The converter
+lo_cml2cmos_1 sits on our double-height site `lo_site_dh` (0.48 by 7.56 um, in `lef/localclockcells_sites.lef`),
+with VSS on both outer rails, VDD in the middle and its tail bias VBN on its own Metal3 track 1.92 um above the
+bottom edge; it abuts itself in every flip and rows of single-height cells. Its PCell parameters are the tail
+current `itail` ("200u" or "400u") and the load `rload` ("1k" to "2.5k"). The ranges and corner sets of each
+cell's parameters are in `cells/CELL/params.toml`.
+
+The converter needs a bias on VBN: the gate voltage of a diode-connected NMOS of 5.1 um / 0.2 um in four fingers
+that carries 50 uA. The library's bias cell lo_cmlbias_1 is not drawn yet; our benches feed that diode from an
+ideal current. After extraction the converter reaches 4.0 GHz at typ and 3.0 GHz at slow with a 45 to 55% duty,
+short of its 5 GHz typical row, draws about 1 mW at typ, and is 207 um2; doc/cml2cmos.rst gives its figures.
 
 ## Installing the PCells
 
@@ -88,7 +98,9 @@ make lib-update                              # copies build/lib/ to lib/
 ```
 
 The three files (typ, slow and hot: `localclockcells_typ_1p20V_25C.lib`, `localclockcells_slow_1p08V_125C.lib`
-and `localclockcells_fast_1p32V_125C.lib`) hold lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1 and lo_tspc_div2_1. Every cell
+and `localclockcells_fast_1p32V_125C.lib`) hold lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1, lo_tspc_div2_1 and
+lo_cml2cmos_1. The converter's arcs run from the pair switching together between vdd - 0.3 V and vdd - 0.1 V, as
+its `levels` in `signoff/localclockcells.toml` state. Every cell
 is `dont_use`, because a dynamic flip-flop keeps its state only while its clock runs. The flip-flops are
 characterised for input slews up to 0.4 ns, the divider up to 0.2 ns (its `max_transition`), because at the hot
 corner a 0.4 ns clock edge stops it dividing. A divider whose clock is stopped high with PRE_B high draws
@@ -122,9 +134,9 @@ listed parameter set. Only a run whose last line is SIGNOFF PASS is signed off. 
 everything that failed is listed in `signoff/pending`, each with its reason, and those items are still open.
 
 The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original), logic,
-liberty, arcs and rebuilt pass for the three drawn cells at typ, slow and hot, and `faults` catches all four
-planted faults. The routed Gray counter, the spec rows whose benches or cells are not built yet, and the
-divider's area goal are open. The parameter-set run ends SIGNOFF PASS.
+liberty, arcs and rebuilt pass for the four drawn cells at typ, slow and hot, and `faults` catches all five
+planted faults. The routed Gray counter, the spec rows whose benches or cells are not built yet, the converter's
+rate, delay and chain rows, and the divider's area goal are open. The parameter-set run ends SIGNOFF PASS.
 
 ## Documents
 
@@ -134,4 +146,5 @@ divider's area goal are open. The parameter-set run ends SIGNOFF PASS.
 | doc/sizing_lo_tspc_dfsbp_1.rst | the schematic sizing run of lo_tspc_dfsbp_1 |
 | doc/sizing_dividers.rst | the toggle sizing of lo_tspc_div2_1 and lo_mtspc_dfsbp_1, and why the divider takes D from c |
 | doc/characterisation.rst | how `char/` characterises a cell, the figures at three corners beside the kit's flip-flop, and its cost |
+| doc/cml2cmos.rst | the converter lo_cml2cmos_1: circuit, layout, benches and its figures after extraction |
 | doc/design_review.rst | the review findings and the test or run that covers each |
