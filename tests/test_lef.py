@@ -107,11 +107,10 @@ def test_supply_rails_in_pins(cell):
         assert (0.0, bottom, width, top) in [tuple(round(value, 3) for value in rect) for rect in rects], name
 
 
-def test_vbn_on_its_metal3_track(cell):
-    body = macro(read(cell), cell)
+@pytest.mark.parametrize("cml", [name for name in cells() if "VBN" in [pin for pin, _ in pininfo(name)]])
+def test_vbn_on_its_metal3_track(cml):
+    body = macro(read(cml), cml)
     blocks = dict(pin_blocks(body))
-    if "VBN" not in blocks:
-        pytest.skip(f"{cell} has no VBN pin")
     width = float(re.search(r"SIZE (\S+) BY", body).group(1))
     metal3 = re.search(r"LAYER Metal3 ;\n((?:\s+RECT .*\n)+)", blocks["VBN"])
     assert metal3, "VBN has no Metal3 port"
