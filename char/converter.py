@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 
 from . import sim
-from .tables import Table, holds
+from .tables import Table, deck, holds
 
 CONFIG = sim.ROOT / "signoff" / "localclockcells.toml"
 
@@ -136,14 +136,6 @@ def body(cell, sources, load="{cl}"):
     if load is not None:
         lines.append(f"c{cell.net(cell.output)} {cell.net(cell.output)} 0 {load}")
     return "\n".join(lines) + "\n"
-
-
-def deck(title, setting, netlist, params, lines, control):
-    text = sim.header(title, setting, netlist)
-    text += ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()) + "\n"
-    text += lines
-    text += ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
-    return text
 
 
 def windows(slew, grid):

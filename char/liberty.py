@@ -163,6 +163,17 @@ def passive_power(result, grid, indent=6):
             f"{pad}}}"]
 
 
+def cell_head(cell, leakage):
+    """Opening of a cell group: area from the LEF, dont_use, and the leakage of every state with their mean."""
+    lines = [f"  cell ({cell}) {{",
+             f"    area : {lef_area(cell):.4f};",
+             "    dont_use : true;",
+             f"    cell_leakage_power : {figure(sum(leakage.values()) / len(leakage))};"]
+    for state, value in leakage.items():
+        lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {figure(value)};", "    }"]
+    return lines
+
+
 def cell_group(data):
     """The cell group of one characterised flip-flop or divider."""
     results, grid, pins = data["results"], data["grid"], data["cell_pins"]
@@ -178,12 +189,7 @@ def cell_group(data):
         return [worst(*rows) for rows in zip(*grids)]
 
     leakage = results["leakage"]
-    lines = [f"  cell ({cell}) {{",
-             f"    area : {lef_area(cell):.4f};",
-             "    dont_use : true;",
-             f"    cell_leakage_power : {figure(sum(leakage.values()) / len(leakage))};"]
-    for state, value in leakage.items():
-        lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {figure(value)};", "    }"]
+    lines = cell_head(cell, leakage)
 
     def input_pin(pin, extra, timings):
         result = results[f"pin_{low(pin)}"]
@@ -255,12 +261,7 @@ def converter_group(data):
         raise sim.CharError(f"{cell}: no results for {table_name}")
     delays = results[table_name]
     leakage = results["leakage"]
-    lines = [f"  cell ({cell}) {{",
-             f"    area : {lef_area(cell):.4f};",
-             "    dont_use : true;",
-             f"    cell_leakage_power : {figure(sum(leakage.values()) / len(leakage))};"]
-    for state, value in leakage.items():
-        lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {figure(value)};", "    }"]
+    lines = cell_head(cell, leakage)
     for pin in (first, second):
         capacitance = delays["capacitance"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(capacitance)};",
