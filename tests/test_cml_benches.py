@@ -85,7 +85,7 @@ class Run:
 def dc_bench(tmp_path, stand_in=True, **params):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        pytest.skip("PDK_ROOT is not set")
+        pytest.fail("PDK_ROOT is not set, and the bench needs the kit's models")
     models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     _, load = rppd_cards(CDL.read_text())["XR1"]
     values = {"sense": 1, "y_high": 1.0, "y_low": 0.0, "y_idle_high": 1.0, "y_idle_low": 0.0,
@@ -155,7 +155,7 @@ def test_no_cell_fails(tmp_path):
 
 # tail current against the mirror ratio, by hand
 
-RECORDED = CASES / "cml2cmos_dc_typ.log"
+RECORDED = CASES / "benches" / "cml2cmos_dc_typ.log"
 UNIT_CURRENT_UA = 50.0
 
 
