@@ -1,7 +1,7 @@
 """Drawing of the CML cells on the double-height site: halves, runs of fingers, gate bars and via stacks."""
 
 from .primitives import CONT, diffusion_contacts, poly_contact, snap, via1, via2
-from .tech import DH_HEIGHT, NWELL_BOTTOM, PSD_TOP, ROW_HEIGHT, RULES, TIE_PSD
+from .tech import DH_HEIGHT, PSD_TOP, ROW_HEIGHT, RULES, TIE_PSD
 
 # NMOS and PMOS diffusion of a half, in the lower half's coordinates
 N_BOTTOM = TIE_PSD + RULES["pSD.j"]

@@ -2,7 +2,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -11,9 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
 CDL = ROOT / "cells" / "lo_cml2cmos_1" / "lo_cml2cmos_1.cdl"
-
-sys.path.insert(0, str(BENCHES))
-import cml_rates  # noqa: E402
 
 VDD = 1.2
 FIGURE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)", re.MULTILINE)
