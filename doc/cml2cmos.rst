@@ -32,7 +32,8 @@ Circuit
 The circuit is in cells/lo_cml2cmos_1/lo_cml2cmos_1.cdl. Stage 1 is an NMOS pair (MN1, MN2, 12 um / 0.2 um) with
 rppd loads (XR1, XR2, 0.5 um wide, about 2 kohm) and a tail of three bias units (MN3). A cross-coupled NMOS pair
 (MN4, MN5) on the two outputs ``op`` and ``on`` takes a fourth unit (MN6) on its own tail ``ltail`` and gives the
-stage a hysteresis of about 12 mV (differential, measured by the DC sweep of ``cml2cmos_dc``). Stage 2 is two
+cell a hysteresis of 8.5 mV at typ and 5.5 mV at slow (differential, by the DC sweep of ``cml2cmos_dc`` on the
+extracted layout), part of it from the cross-coupled inverters of stage 2. Stage 2 is two
 current mirrors without a tail that work in opposite sense: MN71 and MN72 compare op with on against a PMOS mirror
 (MP71 diode, MP72 output of eight fingers against three) and drive ``s2p``, and MN81, MN82 with MP81, MP82 drive ``s2n`` the
 other way. Two inverters make ``yb`` and ``ya`` from them, and a weak cross-coupled inverter pair (MN11, MP11,
@@ -55,7 +56,8 @@ Three review findings shaped the circuit:
   tail is made, since it floors at a few kT/q at 125 C; we held the classic Vgs - Vth to the 0.15 V.
 * With the inputs equal the output sits at a rail (review R6). The hysteresis keeps the last state where the
   mismatch offset is smaller than the trip point, and elsewhere the offset takes Y to a rail. The worst trip point
-  seen over 30 mismatch samples was 31 mV in the schematic runs, well inside the 100 mV of the DC test.
+  over the 30 mismatch samples of the extracted layout is 17.3 mV at typ and 16.8 mV at slow (differential),
+  well inside the 100 mV of the DC test.
 * The duty cycle is held near 50% by the symmetric second stage (review R11). The centre of each mirror stage is
   set by the ratio of the mirror current to the current of its output NMOS, so MN72 and MN82 (four fingers of
   0.425 um) were chosen on the extracted netlist as the best compromise between typ and slow: 0.42 um passes
