@@ -157,22 +157,22 @@ def draw(canvas, values, params):
         track(half, min(ltails + [x_ltail]), max(ltails), LTAIL_Y, "Metal2")
         track(half, min(ds), x_diode_gate, T2)
 
-        # gate bars above each run: VBN reaches its Metal3, x the x track, and the pair's bar is the input pin
+        # gate bars above each run; the pair's bar is the input pin
         bars = {}
         for run in runs:
             for net in {gate[1] for gate in run.gates}:
-                y_bar = max(gate[4] for gate in run.gates_of(net)) + 0.32
-                bars[net] = (y_bar, run.bar(net, y_bar))
+                bars[net] = max(gate[4] for gate in run.gates_of(net)) + 0.32
+                run.bar(net, bars[net])
         # the VBN wire between the halves lands on the tails' bar over a VSS column
-        y_vbn = bars["VBN"][0]
+        y_vbn = bars["VBN"]
         via(half, x_vbn, y_vbn, stack=False, across=True, alone=False)
         # the hysteresis gate rises between its own columns' pads, so its Metal2 reaches upwards only
         x_hyst = hyst_run.gates_of(x)[-1][0]
-        y_hyst = bars[x][0]
+        y_hyst = bars[x]
         via(half, x_hyst, y_hyst, stack=False, across=True, m2_across=True)
         half.box("Metal2", x_hyst - 0.145, y_hyst - 0.145, x_hyst + 0.145, T3 + 0.25)
         via2(half, x_hyst, T3)
-        half.label("Metal1.text", nets["in"], pair_run.gates[0][0], bars[nets["in"]][0])
+        half.label("Metal1.text", nets["in"], pair_run.gates[0][0], bars[nets["in"]])
 
         # rppd load above the tail run: its VDD head reaches the rail, its other head the first d column of the pair
         x_head = pair_run.of(d)[0][0]
