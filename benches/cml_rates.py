@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+from waves import WaveError, crossings, divides, duty, full_swing_rises, read_waves
+
 # as the decks' control loops write them
 GRID_GHZ = [1.0 + 0.5 * point for point in range(19)]
 RATE = {"prefix": "rate", "settle": 4, "judged": 8}
@@ -13,89 +15,6 @@ CHAIN = {"prefix": "chain", "settle": 10, "judged": 16}
 
 DUTY_MIN = 0.45
 DUTY_MAX = 0.55
-# an edge may sit this share of an input period off its place
-SLACK = 0.25
-
-
-class WaveError(Exception):
-    pass
-
-
-def read_waves(path, names):
-    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise WaveError(f"{path}: {error.strerror}") from None
-    if not lines:
-        raise WaveError(f"{path}: empty")
-    header = lines[0].split()
-    missing = [name for name in ["time", *names] if name not in header]
-    if missing:
-        raise WaveError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number") from None
-        if len(values) != len(header):
-            raise WaveError(f"{path}:{number}: {len(values)} columns, {len(header)} named")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    # ngspice may write the last time point twice
-    keep = [index for index in range(len(columns["time"]))
-            if index == 0 or columns["time"][index] != columns["time"][index - 1]]
-    times = [columns["time"][index] for index in keep]
-    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise WaveError(f"{path}: time does not increase")
-    return times, {name: [columns[name][index] for index in keep] for name in names}
-
-
-def crossings(times, wave, level, rising):
-    found = []
-    for index in range(1, len(times)):
-        before, after = wave[index - 1], wave[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
-def full_swing_rises(times, wave, vdd, start, stop):
-    """Rising 90% crossings in the window, or None unless they alternate strictly with falling 10% ones."""
-    events = sorted([(time, "rise") for time in crossings(times, wave, 0.9 * vdd, True)]
-                    + [(time, "fall") for time in crossings(times, wave, 0.1 * vdd, False)])
-    events = [event for event in events if start <= event[0] <= stop]
-    if any(first[1] == second[1] for first, second in zip(events, events[1:])):
-        return None
-    return [time for time, kind in events if kind == "rise"]
-
-
-def divides(rises, ratio, period, judged):
-    """Rising edges exactly ratio input periods apart, as many as the window holds."""
-    if rises is None or len(rises) < judged // ratio - 1:
-        return False
-    return all(abs(later - earlier - ratio * period) < SLACK * period for earlier, later in zip(rises, rises[1:]))
-
-
-def duty(times, wave, level, start, stop):
-    """Share of the window spent above level, the wave taken as straight between samples."""
-    high = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        ends = [wave[index - 1] + (wave[index] - wave[index - 1]) * (moment - times[index - 1]) / span
-                for moment in (left, right)]
-        if ends[0] > level and ends[1] > level:
-            high += right - left
-        elif ends[0] > level or ends[1] > level:
-            cross = left + (level - ends[0]) / (ends[1] - ends[0]) * (right - left)
-            high += (cross - left) if ends[0] > level else (right - cross)
-    return high / (stop - start)
 
 
 def window(times, ghz, setting, path):
