@@ -37,7 +37,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 PCELLS = $(foreach cell,$(CELLS),$(foreach set,$(call sets,$(cell)),build/pcells/$(cell)__$(set)))
 
-.PHONY: all gds pcells lef lef-update lib lib-update char test signoff clean check-pdk
+.PHONY: all gds pcells lef lef-update lib lib-update char study test signoff clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds pcells lef lib
@@ -110,6 +110,16 @@ lib-update: lib
 char: build/extracted/$(CELL).spice
 	@test -n "$(CELL)" || { echo "give CELL=... and CORNER=..." >&2; exit 1; }
 	$(PYTHON) -m char $(CELL) $(CORNER) --jobs $(JOBS)
+
+# the toggle rate of the dividers beside the kit's sg13g2_dfrbp_1, every cell in one run
+KIT_DIVIDER = sg13g2_dfrbp_1
+STUDIED = lo_tspc_div2_1 lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1
+
+build/extracted/$(KIT_DIVIDER).spice:
+	signoff extract signoff/localclockcells.toml $(KIT_DIVIDER)
+
+study: $(STUDIED:%=build/extracted/%.spice) build/extracted/$(KIT_DIVIDER).spice
+	$(PYTHON) benches/toggle_rate.py study --jobs $(JOBS) --report reports/toggle.md
 
 # pytest exits 5 when it collects nothing, which must fail too
 test: all
