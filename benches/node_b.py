@@ -8,13 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-from cml_rates import WaveError, crossings, read_waves
+from waves import WaveError, crossings, read_waves
 
 WAVES = "node_b.txt"
 LOG = "run.log"
 CYCLES = 100
-CELLS = {"tspc": ("v(xtspc.b)", "v(vdd_tspc)", "i(vtspc)"),
-         "mtspc": ("v(xmtspc.b)", "v(vdd_mtspc)", "i(vmtspc)")}
+CELLS = {"tspc": ("v(xtspc.b)", "v(vdd_tspc)", "i(vtspc)", "i(vclk)"),
+         "mtspc": ("v(xmtspc.b)", "v(vdd_mtspc)", "i(vmtspc)", "i(vclkm)")}
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|aborted", re.IGNORECASE)
 
 
@@ -95,9 +95,12 @@ def figures(folder):
     start, stop = window(times, columns, half, path)
 
     counts = {f"{cell}_transitions": len(transitions(times, columns[node], columns[supply][0] / 2, start, stop))
-              for cell, (node, supply, _) in CELLS.items()}
+              for cell, (node, supply, _, _) in CELLS.items()}
     currents = {f"{cell}_idd_ua": -1e6 * average(times, columns[current], start, stop)
-                for cell, (_, _, current) in CELLS.items()}
+                for cell, (_, _, current, _) in CELLS.items()}
+    # a source's current is negative while it feeds the circuit; a driver's supply gives only that part
+    currents |= {f"{cell}_clk_ua": 1e6 * average(times, [max(-value, 0.0) for value in columns[clock]], start, stop)
+                 for cell, (_, _, _, clock) in CELLS.items()}
     return start, stop, counts, currents
 
 

@@ -7,7 +7,7 @@ import pytest
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
 sys.path.insert(0, str(BENCHES))
-import cml_rates  # noqa: E402
+import waves  # noqa: E402
 import node_b  # noqa: E402
 
 VDD = 1.2
@@ -22,6 +22,7 @@ START = RELEASE + EDGE / 2
 STOP = START + node_b.CYCLES * PERIOD
 TSPC_IDD = 5e-6
 MTSPC_IDD = 3e-9
+CLOCK_PEAK = 100e-6
 
 
 def ramp(moment, begin, width=EDGE):
@@ -45,8 +46,20 @@ def flat(moment):
     return 0.0
 
 
+def clock_current(moment, peak):
+    """The clock source's current: it feeds peak while CLK rises and takes it back while CLK falls."""
+    if moment < 0.5 * PERIOD:
+        return 0.0
+    phase = (moment - 0.5 * PERIOD) % PERIOD
+    if phase < EDGE:
+        return -peak
+    if 0.5 * PERIOD <= phase < 0.5 * PERIOD + EDGE:
+        return peak
+    return 0.0
+
+
 def run_folder(folder, tspc_b=toggling, mtspc_b=flat, tspc_idd=TSPC_IDD, mtspc_idd=MTSPC_IDD,
-               stop_time=STOP_TIME, release=RELEASE):
+               stop_time=STOP_TIME, release=RELEASE, clock_peaks=(CLOCK_PEAK, 2 * CLOCK_PEAK)):
     """A run folder as signoff leaves it: the deck's waves on a 10 ps grid and its log."""
     times = [index * STEP for index in range(round(stop_time / STEP) + 1)]
     columns = {
@@ -58,6 +71,8 @@ def run_folder(folder, tspc_b=toggling, mtspc_b=flat, tspc_idd=TSPC_IDD, mtspc_i
         "v(vdd_mtspc)": [VDD] * len(times),
         "i(vtspc)": [-tspc_idd] * len(times),
         "i(vmtspc)": [-mtspc_idd] * len(times),
+        "i(vclk)": [clock_current(moment, clock_peaks[0]) for moment in times],
+        "i(vclkm)": [clock_current(moment, clock_peaks[1]) for moment in times],
     }
     write(folder / node_b.WAVES, times, columns)
     (folder / node_b.LOG).write_text("Note: Simulation executed from .control section\n")
@@ -95,11 +110,27 @@ def bump(peak, centre=50e-9):
 
 def test_stand_in_clock_and_window(tmp_path):
     run_folder(tmp_path)
-    times, columns = cml_rates.read_waves(tmp_path / node_b.WAVES, ["v(clk)"])
-    rises = cml_rates.crossings(times, columns["v(clk)"], HALF, True)
+    times, columns = waves.read_waves(tmp_path / node_b.WAVES, ["v(clk)"])
+    rises = waves.crossings(times, columns["v(clk)"], HALF, True)
     assert rises[:2] == pytest.approx([0.5e-9 + EDGE / 2, 1.5e-9 + EDGE / 2])
     start, stop, _, _ = node_b.figures(tmp_path)
     assert (start, stop) == pytest.approx((START, STOP))
+
+
+# clock currents
+
+def test_clock_current_is_the_charge_fed_a_cycle(tmp_path, capsys):
+    # 100 uA for 30 ps a 1 ns cycle is 3 uA; the charge taken back on the fall costs nothing
+    found = judged(run_folder(tmp_path), capsys)
+    assert found["tspc_clk_ua"] == pytest.approx(1e6 * CLOCK_PEAK * EDGE / PERIOD, rel=0.02)
+    assert found["mtspc_clk_ua"] == pytest.approx(2e6 * CLOCK_PEAK * EDGE / PERIOD, rel=0.02)
+
+
+@pytest.mark.parametrize("peaks", [(50e-6, 100e-6), (100e-6, 50e-6)])
+def test_clock_currents_keep_their_cell(tmp_path, capsys, peaks):
+    found = judged(run_folder(tmp_path, clock_peaks=peaks), capsys)
+    assert found["tspc_clk_ua"] == pytest.approx(1e6 * peaks[0] * EDGE / PERIOD, rel=0.02)
+    assert found["mtspc_clk_ua"] == pytest.approx(1e6 * peaks[1] * EDGE / PERIOD, rel=0.02)
 
 
 # counts
@@ -225,7 +256,7 @@ def cut_rows(kept):
     pytest.param(replace_in_waves("i(vtspc)", "i(vsup)"), id="no-current"),
     pytest.param(replace_in_waves("\n5.0000000000e-08 ", "\n5.0000000000x-08 "), id="garbled"),
     pytest.param(replace_in_waves("\n5.0000000000e-08 ", "\n5.0000000000e-08 nan "), id="extra-word"),
-    pytest.param(replace_in_waves(" -3.0000000000e-09\n5.0000000000e-08", " nan\n5.0000000000e-08"), id="nan"),
+    pytest.param(replace_in_waves(" -3.0000000000e-09 ", " nan "), id="nan"),
     pytest.param(cut_rows(9000), id="cut-short"),
     pytest.param(lambda folder: (folder / node_b.LOG).write_text("Error: no such vector xmtspc.b\n"),
                  id="ngspice-error"),
@@ -284,9 +315,9 @@ def recorded(name):
 
 def test_recorded_excerpt_counts_per_cycle():
     # three cycles after the release of the typ run
-    times, columns = cml_rates.read_waves(RECORDED_WAVES, ["v(pre_b)", "v(xtspc.b)", "v(xmtspc.b)", "v(vdd_tspc)"])
+    times, columns = waves.read_waves(RECORDED_WAVES, ["v(pre_b)", "v(xtspc.b)", "v(xmtspc.b)", "v(vdd_tspc)"])
     half = columns["v(vdd_tspc)"][0] / 2
-    [start] = cml_rates.crossings(times, columns["v(pre_b)"], half, True)
+    [start] = waves.crossings(times, columns["v(pre_b)"], half, True)
     stop = start + 3 * PERIOD
     assert len(node_b.transitions(times, columns["v(xtspc.b)"], half, start, stop)) == 6
     assert node_b.transitions(times, columns["v(xmtspc.b)"], half, start, stop) == []
@@ -298,3 +329,17 @@ def test_hand_count():
     assert recorded("tspc_transitions") == pytest.approx(2 * node_b.CYCLES, abs=2)
     assert recorded("mtspc_transitions") <= 1
 
+
+
+def liberty_clk_capacitance(cell):
+    text = (CASES.parent.parent.parent / "lib" / "localclockcells_typ_1p20V_25C.lib").read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    pin = body[body.index("pin (CLK)"):]
+    return float(re.search(r"\bcapacitance : ([\d.]+)", pin).group(1)) * 1e-12
+
+
+@pytest.mark.parametrize("cell, name", [("lo_tspc_dfsbp_1", "tspc_clk_ua"), ("lo_mtspc_dfsbp_1", "mtspc_clk_ua")])
+def test_clock_current_against_the_pin_capacitance(cell, name):
+    # a driver charges the CLK pin once a cycle: C x VDD x f at 1.2 V and 1 GHz
+    hand = liberty_clk_capacitance(cell) * 1.2 * 1e9 * 1e6
+    assert 0.75 < recorded(name) / hand < 1.35
