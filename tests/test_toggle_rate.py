@@ -138,14 +138,16 @@ def test_missing_file_fails(tmp_path):
         toggle_rate.passes(tmp_path / "none.txt", GHZ)
 
 
-# recorded runs of the extracted lo_tspc_div2_1 at typ, 50% duty, either side of its limit
+# recorded runs of the extracted lo_tspc_div2_1 at typ and 45% duty either side of its figure, 5.0 GHz:
+# at 5.1 GHz Q dips under 90% of VDD just after it rose, every other cycle
 
 def test_recorded_last_passing_point():
-    assert toggle_rate.passes(CASES / "toggle_div2_typ_6.5.txt", 6.5)
+    assert toggle_rate.passes(CASES / "toggle_div2_typ_45_5.0.txt", 5.0)
+    assert toggle_rate.swing(CASES / "toggle_div2_typ_45_5.0.txt", 5.0) == pytest.approx((0.07, 1.10), abs=0.005)
 
 
 def test_recorded_first_failing_point():
-    assert not toggle_rate.passes(CASES / "toggle_div2_typ_6.6.txt", 6.6)
+    assert not toggle_rate.passes(CASES / "toggle_div2_typ_45_5.1.txt", 5.1)
 
 
 # the grid
