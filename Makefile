@@ -119,7 +119,7 @@ build/extracted/$(KIT_DIVIDER).spice:
 	signoff extract signoff/localclockcells.toml $(KIT_DIVIDER)
 
 study: $(STUDIED:%=build/extracted/%.spice) build/extracted/$(KIT_DIVIDER).spice
-	$(PYTHON) benches/toggle_rate.py study --jobs $(JOBS) --report reports/toggle.md
+	$(PYTHON) benches/toggle_rate.py study --jobs $(JOBS)
 
 # pytest exits 5 when it collects nothing, which must fail too
 test: all

@@ -230,7 +230,8 @@ def report(figures, command):
         "<!-- written by benches/toggle_rate.py study; do not edit -->",
         "# Toggle rate against the kit's divider",
         "",
-        f"Made by `{command}` on the netlists that `signoff extract` writes, every cell in the same run.",
+        f"Made by `{command}`, every cell in the same run, on the netlists that `signoff extract` writes",
+        "unless the command names another.",
         f"Grid {GRID_GHZ[0]:.1f} to {GRID_GHZ[-1]:.1f} GHz in 0.1 GHz steps; the rate is the lowest over "
         f"{', '.join(f'{duty:.0%}' for duty in DUTIES)} clock duty, with every lower point passing.",
         "",
@@ -263,6 +264,7 @@ def main(arguments=None):
     parser.add_argument("--corners", nargs="+", default=["typ", "slow"])
     parser.add_argument("--cells", nargs="+", default=list(CELLS), help="study: cells to run")
     parser.add_argument("--out", default="build/study/toggle", help="study: run folder")
+    parser.add_argument("--netlist", help="study: this netlist in place of build/extracted, for one cell")
     parser.add_argument("--report", default="reports/toggle.md")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     options = parser.parse_args(arguments)
@@ -284,18 +286,20 @@ def main(arguments=None):
             print(f"{CELLS[options.cell]} = {lowest:.1f}")
             return 0
 
+        if options.netlist and len(options.cells) != 1:
+            raise ToggleError("--netlist stands for one cell's netlist; give that cell with --cells")
         tasks = []
         for corner in options.corners:
             folder = Path(options.out).resolve() / corner
             header = study_header(corner, folder)
             for cell in options.cells:
-                netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+                netlist = Path(options.netlist).resolve() if options.netlist else ROOT / "build" / "extracted" / f"{cell}.spice"
                 if not netlist.exists():
-                    raise ToggleError(f"{netlist.relative_to(ROOT)} is missing: run signoff extract first")
+                    raise ToggleError(f"{netlist} is missing: run signoff extract first")
                 tasks.append(((corner, cell), cell, netlist, [header, netlist], folder))
         found = rates(tasks, options.jobs)
         figures = {corner: {cell: found[corner, cell] for cell in options.cells} for corner in options.corners}
-        command = "make study"
+        command = " ".join(["python3 benches/toggle_rate.py", *(sys.argv[1:] if arguments is None else arguments)])
         Path(options.report).parent.mkdir(parents=True, exist_ok=True)
         Path(options.report).write_text(report(figures, command))
         print(options.report)

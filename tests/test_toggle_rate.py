@@ -307,3 +307,10 @@ def test_swing_of_c_takes_both_ends(tmp_path, first, second):
     level[5] = -0.5
     path = write(tmp_path / "w.txt", {"v(xdut.c)": level}, times)
     assert toggle_rate.swing(path, GHZ) == (0.1, 1.1)
+
+
+def test_netlist_for_more_than_one_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt lo_tspc_div2_1 CLK PRE_B Q Q_N VDD VSS\n.ends\n")
+    assert toggle_rate.main(["study", "--netlist", str(netlist), "--out", str(tmp_path)]) == 1
+    assert "one cell" in capsys.readouterr().err
