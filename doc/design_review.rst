@@ -75,12 +75,15 @@ in the order the issues are taken.
      - The dividers do not toggle at 5 GHz loaded.
      - Size both cores for 1.5 fF per node with divider loads.
      - The schematic toggle runs of "Sizing of the dividers" (lo_tspc_div2_1: 6.00 GHz typ, 3.75 GHz slow,
-       run div2_drawn). Open: the toggle bench on the extracted netlist (issue 11).
+       run div2_drawn), and bench ``toggle`` on the extracted netlist with rows ``tspc_div2_1_fmax_typ`` and
+       ``_slow`` (5.0 and 3.3 GHz, both met; "Toggle rate, node b and fmin"). Open: lo_mtspc_div2_2 (issue 19).
    * - R11
      - A 40% converter duty breaks the loaded divider.
      - Duty held to 45 to 55%; chain bench.
      - Benches ``cml2cmos_ac`` (duty inside 45 to 55% at every grid point counted) and ``chain``. After
        extraction the converter misses both rates (doc/cml2cmos.rst), so the rows stand in signoff/pending.
+       Bench ``toggle`` takes the lowest rate over 45, 50 and 55% duty
+       (``tests/test_toggle_rate.py::test_lowest_duty_is_picked``).
    * - R12
      - Same-named subcells collapse when ORFS merges cell GDS.
      - Flat cell GDS, or subcells prefixed by the cell's name.
@@ -158,8 +161,8 @@ runs on the schematic and on the netlist of ``signoff extract``.
        node). The buffers are not the cause: the plan's netlist fails at 3 GHz typ too.
      - Size the divider core for R10 before lo_tspc_div2_1 is drawn, with room for wider stage-2 and stage-3
        devices.
-     - lo_tspc_div2_1 was sized for it with D from ``c`` (review C4 below). Open: the toggle bench
-       (issue 11).
+     - lo_tspc_div2_1 was sized for it with D from ``c`` (review C4 below). Bench ``toggle`` gives it 5.0 GHz
+       at typ and 3.3 GHz at slow after extraction, with no margin at typ.
    * - C2
      - MP5 and MP6 share their drain contact column, so the planned fault "preset contact cut" would remove the
        whole stage-3 pull-up and fail every logic vector, not the preset ones.
@@ -219,11 +222,15 @@ build/review_c4 of the working copy and were not committed; the table gives thei
      - A cell with Q_N equal to Q passes the toggle judgement, which looks at Q only.
      - The toggle bench also checks that Q_N is the complement of Q before each edge and that Q is low while
        PRE_B is held.
-     - Open: the toggle bench (issue 11).
+     - Bench ``toggle`` checks both (``tests/test_toggle_rate.py::test_q_n_opposite_to_q`` and
+       ``test_outputs_held_by_preset``). Q_N must not rise within a quarter input period of Q, which a
+       copy of Q fails.
    * - C4e
      - At its passing rates ``c`` swings only 0.15 to 0.95 V; the output inverters restore Q.
      - Report the swing of ``c`` with the rate.
-     - Open: the toggle bench (issue 11).
+     - ``reports/toggle.md`` gives it for each cell at its rate (lo_tspc_div2_1: 0.07 to 1.10 V at 5.0 GHz
+       typ). One step above, ``c`` stays near 0.35 V in every other cycle and Q dips under 90%, which is
+       where the divider stops at typ.
    * - C4f
      - With a stopped clock at hot ``c`` drifts and drives stage 1, so the supply current rises to 3.4 uA
        after 100 ns (0.49 uA with D from Q_N).

@@ -1,0 +1,176 @@
+Toggle rate, node b and fmin
+============================
+
+The library exists for prescalers and counters that outrun the kit's static flip-flops, so three figures
+decide whether it is worth having: how fast our dividers toggle after extraction, how often the precharged
+node ``b`` moves in TSPC and in MTSPC (and what that costs in supply current), and how slow a clock our
+dynamic cells survive before they lose their state. Every figure here is measured on the netlists that
+``signoff extract`` writes (C-only, with the schematic's net names), at the corners of the locked limits.
+
+Toggle rate
+-----------
+
+A divider toggles when Q changes at every rising clock edge. The bench drives the divider from an ideal clock
+(30 ps ramps, or a fifth of the period above 6.7 GHz) and loads Q and Q_N each with the CLK pin of an
+identical divider, as in the Gray counter, with 1.5 fF of wiring on every pin net. The flip-flops become
+dividers outside the cell, with D wired to their own Q_N, and the kit's sg13g2_dfrbp_1 is wired the same way
+with RESET_B in place of PRE_B. A grid point passes when all of the following hold in a window of 16 input
+periods after 10 periods of settling:
+
+* Q and Q_N rise through 90% and fall through 10% of VDD in strict turn, every rising edge two input periods
+  after the last (within a quarter period), and no rising edge of Q_N lies within a quarter period of one of
+  Q, so a Q_N that copies Q fails (review C4d);
+* Q of each loading divider does the same every four input periods;
+* while PRE_B is held, Q stays under 10% and Q_N over 90% of VDD.
+
+The grid runs from 1.0 to 10.0 GHz in 0.1 GHz steps. The rate at one clock duty is the last point before the
+first failing one, so every lower point passes, and the figure is the lowest of the rates at 45, 50 and 55%
+duty. ``benches/toggle_rate.py`` does the walk; it stops each duty at its first failing point. In signoff it is
+the ``toggle`` bench of lo_tspc_div2_1, and ``make study`` runs the same script on the three library cells and
+the kit's divider in one run and writes ``reports/toggle.md``.
+
+.. list-table:: Toggle rate in GHz, and the ratio to the kit's divider (``make study``)
+   :header-rows: 1
+   :widths: 28 16 14 14 14 14
+
+   * - cell
+     - wiring
+     - typ
+     - typ / kit
+     - slow
+     - slow / kit
+   * - lo_tspc_div2_1
+     - divider
+     - 5.0
+     - 1.79
+     - 3.3
+     - 1.94
+   * - lo_tspc_dfsbp_1
+     - Q_N to D
+     - 4.0
+     - 1.43
+     - 2.5
+     - 1.47
+   * - lo_mtspc_dfsbp_1
+     - Q_N to D
+     - 3.2
+     - 1.14
+     - 2.0
+     - 1.18
+   * - sg13g2_dfrbp_1 (kit)
+     - Q_N to D
+     - 2.8
+     - 1.00
+     - 1.7
+     - 1.00
+
+The rates at each duty are in ``reports/toggle.md``. Signoff's own run of the bench gives the same figures for
+lo_tspc_div2_1, 5.0 GHz at typ and 3.3 GHz at slow, so the rows ``tspc_div2_1_fmax_typ`` (5.0 GHz) and
+``tspc_div2_1_fmax_slow`` (3.0 GHz) are met, the first with nothing to spare. The library's aim, 8.0 and
+5.0 GHz, is missed by a wide margin.
+
+Where the divider stops
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At typ the short high phase of 45% duty limits the divider. In its high phase stage 3 discharges ``c``, and at
+5.1 GHz it does not always get ``c`` down far enough: every other cycle ``c`` stays near 0.35 V, the Q inverter
+then holds Q between 1.04 and 1.15 V, and the clock edge that follows lifts ``c`` for a moment, so Q dips under
+90% of VDD just after it rose. The loading dividers still divide, but the bench counts the dip as a second
+rising edge and fails the point. At 5.0 GHz ``c`` swings from 0.07 to 1.10 V (review C4e). The pattern repeats
+every four input periods because the two loading dividers present a different CLK load in each of their
+states. Both recorded points are test cases (``tests/cases/benches/toggle_div2_typ_45_5.*``).
+
+At 50% duty the divider fails at 5.3 GHz, while single runs at 6.4 and 6.5 GHz pass. The grid rule keeps the
+first failure, so the figure never credits a rate above a failing one.
+
+The schematic sizing of ``doc/sizing_dividers.rst`` put 1.5 fF on every internal node and found 6.25, 6.50 and
+6.00 GHz at typ for 45, 50 and 55% duty. After extraction 45% is the worst duty and the figure is 17% lower.
+To check the bench itself against a second simulation, we ran it on the sizing script's own schematic netlist
+(``benches/sizing/toggle.py --cell lo_tspc_div2_1 --corners typ`` writes it, then ``benches/toggle_rate.py
+study --cells lo_tspc_div2_1 --netlist`` on that file). The two scripts share no deck or judging code:
+
+.. list-table:: Schematic lo_tspc_div2_1 at typ, 1.5 fF on every node, in GHz
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - script and grid
+     - 45%
+     - 50%
+     - 55%
+     - rate
+   * - ``benches/sizing/toggle.py``, 0.25 GHz from 2.0
+     - 6.25
+     - 6.50
+     - 6.00
+     - 6.00
+   * - ``benches/toggle_rate.py``, 0.1 GHz from 1.0
+     - 6.3
+     - 6.6
+     - 6.2
+     - 6.2
+
+Each pair agrees within the coarser grid step, and both find 55% the worst duty on the schematic, so neither a
+duty taken the wrong way round nor a wrong period would have gone unseen.
+
+TSPC against MTSPC in toggle mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As dividers, lo_mtspc_dfsbp_1 toggles 20% slower than lo_tspc_dfsbp_1 at both corners. With D from Q_N the
+extra PMOS MP9 only lets ``b`` precharge after ``a`` has fallen, and ``a`` waits for the new Q_N, so the precharge
+sits in the toggle loop. The reference paper reports the opposite order in 180 nm (4 GHz for MTSPC and 2 GHz for
+TSPC in toggle mode, in the section on the proposed flip-flop); its figures are context only and were not
+reproduced here. Both of our flip-flops still toggle faster than the kit's sg13g2_dfrbp_1 wired the same way.
+
+Node b
+------
+
+With D held low, the TSPC flip-flop precharges ``b`` while CLK is low and discharges it while CLK is high,
+because ``a`` stays high and keeps the stage-2 pull-down on. MTSPC's MP9 stops the precharge while ``a`` holds
+that path on, so ``b`` stays low after the first evaluation. The ``node_b`` bench runs both flip-flops at 1 GHz
+for 100 cycles after PRE_B is released, counts the crossings of ``b`` through half VDD, and averages each cell's
+supply current over the same window. Each cell has its own clock source too. An ideal source takes back on the
+falling edge the charge it fed on the rising one, while a clock driver draws the fed charge from its own supply
+and dumps it to ground, so the clock current is the fed part only.
+
+.. list-table:: Bench ``node_b``, 100 cycles at 1 GHz, D low (``signoff sim signoff/localclockcells.toml node_b``)
+   :header-rows: 1
+   :widths: 22 12 16 16 16 18
+
+   * - cell
+     - corner
+     - transitions of ``b``
+     - supply current (uA)
+     - clock current (uA)
+     - together (uW at VDD)
+   * - lo_tspc_dfsbp_1
+     - typ
+     - 200
+     - 5.36
+     - 5.69
+     - 13.3
+   * - lo_mtspc_dfsbp_1
+     - typ
+     - 0
+     - 0.00
+     - 6.07
+     - 7.3
+
+The counts meet the hand figures exactly: two transitions a cycle for TSPC and none for MTSPC
+(``tests/test_node_b.py::test_hand_count``). The rows ``node_b_tspc`` (at least 150) and ``node_b_mtspc`` (at
+most 2) are reported, not gated. TSPC pays for the moving ``b`` with 5.4 uA from its own supply, which MTSPC
+saves entirely; its supply current is leakage under the simulator's resolution, about 0.01 uA. The clock
+current checks against the Liberty: the CLK pin capacitance times 1.2 V times 1 GHz gives 4.9 uA for TSPC and
+5.4 uA for MTSPC, 14% and 11% under the bench (``test_clock_current_against_the_pin_capacitance`` allows
+0.75 to 1.35 times the hand figure). At 1 GHz with D low, MTSPC therefore draws 55% of TSPC's power.
+The reference paper's 21.83 uW for its MTSPC flip-flop at 1 GHz in 180 nm and 1.8 V is context only.
+
+FMIN
+
+What this does not cover
+------------------------
+
+* The toggle rows of lo_mtspc_div2_2 and the fmin rows of lo_mtspc_dfsbp_2 and lo_mtspc_div2_2 wait for
+  those cells (issue 19); they stand in ``signoff/pending``.
+* No figure here runs with mismatch. The toggle rate is not measured at hot, where no row asks for it.
+* The toggle bench judges Q at 10% and 90% of VDD. A dip that stays above half VDD, as at 5.1 GHz, would not
+  clock the next divider, but it fails the point all the same.

@@ -109,6 +109,17 @@ low. The specify blocks of the Verilog models are written from the typical Liber
 `python3 -m char.specify lib/localclockcells_typ_1p20V_25C.lib CELL...`. doc/characterisation.rst describes the
 runs, their figures and their cost.
 
+## The study
+
+```
+make study
+```
+
+runs the toggle bench (`benches/toggle_rate.py`) on lo_tspc_div2_1, on both flip-flops wired as dividers and on
+the kit's sg13g2_dfrbp_1 wired the same way, at typ and slow, all on the netlists of `signoff extract`, and writes
+`reports/toggle.md`. It takes about 10 minutes on three cores. The node_b and fmin figures come from signoff's
+benches of the same names. doc/study.rst gives all three with the runs that made them.
+
 ## Tools
 
 | tool | used for |
@@ -147,4 +158,5 @@ rate, delay and chain rows, and the divider's area goal are open. The parameter-
 | doc/sizing_dividers.rst | the toggle sizing of lo_tspc_div2_1 and lo_mtspc_dfsbp_1, and why the divider takes D from c |
 | doc/characterisation.rst | how `char/` characterises a cell, the figures at three corners beside the kit's flip-flop, and its cost |
 | doc/cml2cmos.rst | the converter lo_cml2cmos_1: circuit, layout, benches and its figures after extraction |
+| doc/study.rst | toggle rate against the kit's divider, node b and supply current of TSPC and MTSPC, fmin at hot |
 | doc/design_review.rst | the review findings and the test or run that covers each |
