@@ -33,7 +33,9 @@ in the order the issues are taken.
    * - R2
      - A counter clocked near fmin loses state in its slowest bits.
      - Lowest counter input frequency is 64 times the largest hot fmin; fmin bound 20 MHz.
-     - Open: the fmin bench and the extracted counter at hot (Gray counter issues).
+     - Bench ``fmin`` at hot and rows ``*_fmin``: 9.1, 7.1 and 1.8 MHz for lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1
+       and lo_tspc_div2_1 ("Toggle rate, node b and fmin"), so the counter needs about 0.58 GHz or more. Open:
+       the extracted counter at hot (Gray counter issues).
    * - R3
      - Parameters checked one by one let a finger fall under 0.30 um or off the 5 nm grid.
      - Joint check of w/ng, error naming both parameters; corner sets in params.toml.
@@ -131,9 +133,11 @@ shortest run that would show it.
      - An fmin bench with D held steady misses the worst leakage case, D changing just after the edge.
      - Held. In a hold run of the review below (extracted netlist, hot, CLK held high, D falling 200 ps after
        the edge; its scratch scripts were not kept) Q flipped after 53.5 ns, about 9.3 MHz: inside the 20 MHz
-       row, outside the 5 MHz aim. The fmin bench, not built yet, stretches each phase for both stored values, with D steady and with D
-       changed after the edge, and reports the highest frequency.
-     - The pending rows of the fmin study and the fmin spec rows.
+       row, outside the 5 MHz aim. The fmin bench stretches each phase for both stored values, with D steady and
+       with D changed after the edge, and reports the highest frequency.
+     - Bench ``fmin``: the worst case of both flip-flops is the one found here (stored 1, CLK high, D changed;
+       54.9 ns for lo_tspc_dfsbp_1, 9.1 MHz). ``tests/test_fmin.py`` picks the worst whichever case comes
+       first.
    * - S5
      - A built-in offset in lo_cml2cmos_1 pushes the duty outside 45 to 55% on mismatched parts.
      - Not built yet. The converter uses symmetric hysteresis or an offset whose worst mismatched duty stays in
@@ -206,8 +210,10 @@ build/review_c4 of the working copy and were not committed; the table gives thei
        leaks and ``c`` climbs to 0.61 V within 5 ns. The divider with D from Q_N fails the same way.
      - Put MP1 (CLK) next to ``a`` and MP2 (D) at VDD. In the review's runs ``c`` then stays at 0.01 V and the
        state holds through 400 ns phases, with the rate unchanged or better.
-     - Open: not drawn. The stage-1 order is the same in all three cells, and the fmin bench (issue 11)
-       must measure it before the order is changed in every cell. The constraint searches of ``char/`` judge a
+     - Not drawn. The fmin bench at hot does not show it on the drawn divider: stored 1 with CLK held high
+       keeps its state for the whole 20 us bracket (``c`` peaks at 0.41 V, Q at 1.287 V against 1.188 V). The
+       flip-flops lose a stored 1 after 54.9 and 70.8 ns with CLK high and D changed, through ``a``; whether the
+       swap lengthens that was not measured. The constraint searches of ``char/`` judge a
        stored value 2.5 ns after the edge with CLK held high, so the Liberty setup and hold include the decay
        (at hot the falling hold of lo_tspc_dfsbp_1 at 20 ps CLK and 100 ps D slew went from -29.4 to -22.8 ps).
    * - C4c

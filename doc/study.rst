@@ -164,7 +164,70 @@ current checks against the Liberty: the CLK pin capacitance times 1.2 V times 1 
 0.75 to 1.35 times the hand figure). At 1 GHz with D low, MTSPC therefore draws 55% of TSPC's power.
 The reference paper's 21.83 uW for its MTSPC flip-flop at 1 GHz in 180 nm and 1.8 V is context only.
 
-FMIN
+Lowest clock frequency at hot
+-----------------------------
+
+A dynamic cell keeps its state on floating nodes, so a clock phase that lasts too long lets leakage change
+it. The ``fmin`` bench finds, for each cell at the hot corner (ff, 1.32 V, 125 C), the longest clock phase
+that still keeps the state. It stretches the high and the low phase separately, for both stored values, and
+for the flip-flops with D steady and with D changed 100 ps after the edge that starts the phase (review S4),
+which makes eight cases for each flip-flop and four for the divider. A phase holds when Q and Q_N stay beyond
+10% and 90% of VDD from 0.5 ns after that edge until the next rising edge, and the next edge stores the right
+value (D for the flip-flops, the toggled value for the divider), read 0.4 to 0.6 ns after it. Before that, the
+cell stores the other value and then the judged one with 1 ns phases.
+
+The search is a bisection on a log scale over a fixed bracket from 2 ns to 20 us, with 12 steps after both
+ends have run; the shortest phase must hold in every case and at least one case of each cell must lose its
+state within the bracket, or the bench fails. All 20 cases run side by side in one transient a step, in the
+deck's control loop (``benches/fmin.sp``), and ``benches/fmin.py`` judges every printed step again, checks the
+bisection path and the deck's own verdicts, and takes the worst case of each cell. fmin is
+1 / (2 x the longest holding phase) of that case.
+
+.. list-table:: Bench ``fmin`` at hot (``signoff sim signoff/localclockcells.toml fmin --corner hot``)
+   :header-rows: 1
+   :widths: 24 24 16 14 22
+
+   * - cell
+     - worst case
+     - longest phase (ns)
+     - fmin (MHz)
+     - row (MHz)
+   * - lo_tspc_dfsbp_1
+     - stored 1, CLK high, D changed
+     - 54.9
+     - 9.1
+     - at most 20, aim 5
+   * - lo_mtspc_dfsbp_1
+     - stored 1, CLK high, D changed
+     - 70.8
+     - 7.1
+     - at most 20
+   * - lo_tspc_div2_1
+     - stored 1, CLK low
+     - 278.3
+     - 1.8
+     - at most 20
+
+All three rows are met; lo_tspc_dfsbp_1 misses the library's aim of 5 MHz. The flip-flops fail the same way:
+with CLK high and D fallen, ``a`` floats low behind the open stage-1 PMOS and leaks up until MN3 discharges
+``b``, which the high clock no longer precharges, so ``c`` rises and Q falls. That is the case the review added
+(S4, 53.5 ns in its own run against 54.9 ns here), and MP9 slows it a little in MTSPC. The divider has no D to
+change. Its weakest case is ``c`` floating low through a long low phase while the off stage-3 PMOS leak it up,
+and it holds five times longer than the flip-flops.
+
+We checked the divider's figure by hand. ``c`` starts the low phase at 0.21 V (the falling clock kicks it up
+through the wiring to ``a`` and CLK) and may rise to 0.555 V, where Q has fallen to 90% of VDD in a DC sweep, so
+it has 0.349 V to lose. A DC deck that holds ``c`` gives 17.1 nA of leakage into it at the middle of that range
+(20.2 nA at the start, 14.3 nA at the end). Its capacitance is 3.8 fF of wiring (the ``Cw`` entries on ``c``
+and on the stage-3 middle nets of the extracted netlist, the largest being 1.1 fF to CLK and 0.9 fF to ``a``)
+and the devices on it, 13.1 fF in all from a small AC run at 0.38 V (14.8 fF when the devices are estimated from
+their sizes). Then t = C x dV / I = 13.1 fF x 0.349 V / 17.1 nA = 268 ns, against 278 ns from the bench
+(``tests/test_fmin.py::test_hand_div2_low1_phase``, which allows 25%).
+
+The counter's lowest input frequency is 64 times the largest hot fmin of its cells (review R2): 64 x 9.1 MHz,
+about 0.58 GHz, with lo_tspc_dfsbp_1 in the slow stages. The bench is for the hot corner only, where the rows
+are. At typ every divider case keeps its state through the whole 20 us bracket, so the bench fails there by
+design; the flip-flops then hold 14.4 us (TSPC) and 18.3 us (MTSPC).
 
 What this does not cover
 ------------------------
@@ -172,5 +235,11 @@ What this does not cover
 * The toggle rows of lo_mtspc_div2_2 and the fmin rows of lo_mtspc_dfsbp_2 and lo_mtspc_div2_2 wait for
   those cells (issue 19); they stand in ``signoff/pending``.
 * No figure here runs with mismatch. The toggle rate is not measured at hot, where no row asks for it.
+* The fmin flip-flop figures were not checked by hand: their failure runs through two nodes (``a`` leaks up
+  until MN3 discharges ``b``), which the single-node estimate above does not describe.
+* The bench reads the value after the next edge 0.4 to 0.6 ns after it. In one case Q_N had only reached
+  1.267 V at 0.4 ns, so a slower output stage would count as a lost state.
+* The review's case C4b (``c`` climbing with CLK held high) did not show on the drawn divider: stored 1 with CLK
+  high holds for the whole bracket, with ``c`` peaking at 0.41 V and Q at 1.287 V against the 1.188 V bound.
 * The toggle bench judges Q at 10% and 90% of VDD. A dip that stays above half VDD, as at 5.1 GHz, would not
   clock the next divider, but it fails the point all the same.
