@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from waves import WaveError, crossings, read_waves
+from waves import WaveError, average, crossings, read_waves
 
 WAVES = "node_b.txt"
 LOG = "run.log"
@@ -34,20 +34,6 @@ def transitions(times, wave, level, start, stop):
                 found.append(moment)
         side, last = now, index
     return found
-
-
-def average(times, wave, start, stop):
-    """Mean over [start, stop), the wave taken as straight between samples."""
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        ends = [wave[index - 1] + (wave[index] - wave[index - 1]) * (moment - times[index - 1]) / span
-                for moment in (left, right)]
-        total += (ends[0] + ends[1]) / 2 * (right - left)
-    return total / (stop - start)
 
 
 def window(times, columns, half, path):

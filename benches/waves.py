@@ -69,9 +69,9 @@ def divides(rises, ratio, period, judged):
     return all(abs(later - earlier - ratio * period) < SLACK * period for earlier, later in zip(rises, rises[1:]))
 
 
-def duty(times, wave, level, start, stop):
-    """Share of the window spent above level, the wave taken as straight between samples."""
-    high = 0.0
+def segments(times, wave, start, stop):
+    """Each piece of the wave inside the window as (left, right, value at left, value at right), the wave taken as
+    straight between samples."""
     for index in range(1, len(times)):
         left, right = max(times[index - 1], start), min(times[index], stop)
         if right <= left:
@@ -79,9 +79,32 @@ def duty(times, wave, level, start, stop):
         span = times[index] - times[index - 1]
         ends = [wave[index - 1] + (wave[index] - wave[index - 1]) * (moment - times[index - 1]) / span
                 for moment in (left, right)]
-        if ends[0] > level and ends[1] > level:
+        yield left, right, ends[0], ends[1]
+
+
+def duty(times, wave, level, start, stop):
+    """Share of the window spent above level."""
+    high = 0.0
+    for left, right, first, last in segments(times, wave, start, stop):
+        if first > level and last > level:
             high += right - left
-        elif ends[0] > level or ends[1] > level:
-            cross = left + (level - ends[0]) / (ends[1] - ends[0]) * (right - left)
-            high += (cross - left) if ends[0] > level else (right - cross)
+        elif first > level or last > level:
+            cross = left + (level - first) / (last - first) * (right - left)
+            high += (cross - left) if first > level else (right - cross)
     return high / (stop - start)
+
+
+def average(times, wave, start, stop):
+    """Mean over the window."""
+    return sum((first + last) / 2 * (right - left)
+               for left, right, first, last in segments(times, wave, start, stop)) / (stop - start)
+
+
+def write_waves(path, times, columns):
+    """A file as wrdata writes it with wr_singlescale and wr_vecnames, for tests."""
+    names = list(columns)
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{value:.10e}" for value in [moment, *(columns[name][index] for name in names)])
+              for index, moment in enumerate(times)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path

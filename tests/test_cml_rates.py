@@ -8,6 +8,7 @@ import pytest
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 import cml_rates  # noqa: E402
+from waves import write_waves  # noqa: E402
 
 VDD = 1.2
 EDGE = 10e-12
@@ -27,13 +28,6 @@ def pulses(period, cycles, rise_at, fall_at, high=VDD, low=0.0):
     return times, wave
 
 
-def write(path, times, columns):
-    names = list(columns)
-    lines = [" ".join(["time", *names])]
-    lines += [" ".join(f"{value:.10e}" for value in [moment, *(columns[name][index] for name in names)])
-              for index, moment in enumerate(times)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def rate_file(path, ghz, delay_rise=100e-12, delay_fall=100e-12, high=VDD, low=0.0, drop=None):
@@ -44,7 +38,7 @@ def rate_file(path, ghz, delay_rise=100e-12, delay_fall=100e-12, high=VDD, low=0
     if drop is not None:
         y = [low if drop * period <= moment < (drop + 1) * period else value for moment, value in zip(times, y)]
     sine = [0.1 * math.sin(2 * math.pi * moment / period) for moment in times]
-    return write(path, times, {"v(y)": y, "v(inp)": [1.0 + value for value in sine],
+    return write_waves(path, times, {"v(y)": y, "v(inp)": [1.0 + value for value in sine],
                                "v(inn)": [1.0 - value for value in sine], "v(vdd)": [VDD] * len(times)})
 
 
@@ -65,7 +59,7 @@ def chain_file(path, ghz, ratios=(2, 4, 4), high=VDD):
     columns = {name: [divided(ratio, period, moment, high if name == "v(q)" else VDD) for moment in times]
                for name, ratio in zip(("v(q)", "v(q1)", "v(q2)"), ratios)}
     columns["v(vdd)"] = [VDD] * len(times)
-    return write(path, times, columns)
+    return write_waves(path, times, columns)
 
 
 # one grid point of the rate bench

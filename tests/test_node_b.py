@@ -8,6 +8,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
 sys.path.insert(0, str(BENCHES))
 import waves  # noqa: E402
+from waves import write_waves  # noqa: E402
 import node_b  # noqa: E402
 
 VDD = 1.2
@@ -74,17 +75,11 @@ def run_folder(folder, tspc_b=toggling, mtspc_b=flat, tspc_idd=TSPC_IDD, mtspc_i
         "i(vclk)": [clock_current(moment, clock_peaks[0]) for moment in times],
         "i(vclkm)": [clock_current(moment, clock_peaks[1]) for moment in times],
     }
-    write(folder / node_b.WAVES, times, columns)
+    write_waves(folder / node_b.WAVES, times, columns)
     (folder / node_b.LOG).write_text("Note: Simulation executed from .control section\n")
     return folder
 
 
-def write(path, times, columns):
-    names = list(columns)
-    lines = [" ".join(["time", *names])]
-    lines += [" ".join(f"{value:.10e}" for value in [moment, *(columns[name][index] for name in names)])
-              for index, moment in enumerate(times)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def figures(text):
@@ -221,7 +216,7 @@ def test_currents_keep_their_cell(tmp_path, capsys, tspc, mtspc):
 def test_average_is_clipped_to_the_window():
     times = [0.0, 1.0, 2.0, 3.0]
     # half a unit at 0, one on a ramp from 0 to 2, half a unit at 2
-    assert node_b.average(times, [0.0, 0.0, 2.0, 2.0], 0.5, 2.5) == pytest.approx(1.0)
+    assert waves.average(times, [0.0, 0.0, 2.0, 2.0], 0.5, 2.5) == pytest.approx(1.0)
 
 
 # runs that must fail

@@ -8,7 +8,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
 sys.path.insert(0, str(BENCHES))
 import toggle_rate  # noqa: E402
-from waves import WaveError  # noqa: E402
+from waves import WaveError, write_waves  # noqa: E402
 
 VDD = 1.2
 EDGE = 10e-12
@@ -25,13 +25,6 @@ def square(moment, ratio, high=VDD, low=0.0, shift=0.0):
     return low + (high - low) * (up - down)
 
 
-def write(path, columns, times):
-    names = list(columns)
-    lines = [" ".join(["time", *names])]
-    lines += [" ".join(f"{value:.10e}" for value in [moment, *(columns[name][index] for name in names)])
-              for index, moment in enumerate(times)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def waves(path, ratios=(2, 4, 4), high=VDD, low=0.0, stop_periods=None, late=None, q_n_shift=2,
@@ -58,7 +51,7 @@ def waves(path, ratios=(2, 4, 4), high=VDD, low=0.0, stop_periods=None, late=Non
         if moment <= 1.25 * PERIOD:
             columns["v(q)"][index], columns["v(q_n)"][index] = preset
     columns["v(vdd)"] = [VDD] * len(times)
-    return write(path, columns, times)
+    return write_waves(path, times, columns)
 
 
 # one grid point
@@ -305,7 +298,7 @@ def test_swing_of_c_takes_both_ends(tmp_path, first, second):
     times = [index * PERIOD / 10 for index in range(10 * 26 + 1)]
     level = [first if (moment // PERIOD) % 2 else second for moment in times]
     level[5] = -0.5
-    path = write(tmp_path / "w.txt", {"v(xdut.c)": level}, times)
+    path = write_waves(tmp_path / "w.txt", times, {"v(xdut.c)": level})
     assert toggle_rate.swing(path, GHZ) == (0.1, 1.1)
 
 

@@ -5,7 +5,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from waves import crossings  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "lo_tspc_dfsbp_1"
@@ -168,14 +172,6 @@ def read_waves(path, names):
     return {name: (times, column) for name, column in zip(names, columns)}
 
 
-def crossings(times, wave, level, rising):
-    found = []
-    for index in range(1, len(times)):
-        before, after = wave[index - 1], wave[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
 
 
 def value_at(times, wave, moment):

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import common
+from waves import divides, full_swing_rises as full_swing_edges
 
 NODE_CAP = "1.5f"
 EDGE = 30e-12
@@ -80,23 +81,6 @@ def deck(cell, ports, corner, period, duty):
         "wrdata waves.txt v(q) v(q1) v(q2)",
         ".endc",
     ])
-
-
-def full_swing_edges(times, wave, vdd, start, stop):
-    """Rising 90% crossings of a wave that alternates strictly with falling 10% crossings, or None."""
-    events = sorted([(time, "rise") for time in common.crossings(times, wave, 0.9 * vdd, True)]
-                    + [(time, "fall") for time in common.crossings(times, wave, 0.1 * vdd, False)])
-    events = [event for event in events if start <= event[0] <= stop]
-    if any(first[1] == second[1] for first, second in zip(events, events[1:])):
-        return None
-    return [time for time, kind in events if kind == "rise"]
-
-
-def divides(rises, ratio, period, window):
-    """Rising edges exactly ratio periods apart, as many as the window holds."""
-    if rises is None or len(rises) < window // ratio - 1:
-        return False
-    return all(abs(later - earlier - ratio * period) < 0.25 * period for earlier, later in zip(rises, rises[1:]))
 
 
 def judge(folder, corner, period):
