@@ -37,7 +37,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 PCELLS = $(foreach cell,$(CELLS),$(foreach set,$(call sets,$(cell)),build/pcells/$(cell)__$(set)))
 
-.PHONY: all gds pcells lef lef-update lib lib-update char study test signoff clean check-pdk
+.PHONY: all gds pcells lef lef-update lib lib-update char study gray7 gray7-sim gray7-hot test signoff clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds pcells lef lib
@@ -121,8 +121,42 @@ build/extracted/$(KIT_DIVIDER).spice:
 study: $(STUDIED:%=build/extracted/%.spice) build/extracted/$(KIT_DIVIDER).spice
 	$(PYTHON) benches/toggle_rate.py study --jobs $(JOBS)
 
+# the Gray counter placed and routed by ORFS into build/block/; the flow reads the committed LEF and Liberty
+GRAY7_CELLS = lo_tspc_dfsbp_1 lo_mtspc_dfsbp_1 lo_tspc_div2_1 lo_cml2cmos_1
+GRAY7_RESULTS = build/block/flow/results/ihp-sg13g2/gray7/base
+GRAY7_INPUTS = $(wildcard demo/gray7/*.v demo/gray7/*.mk demo/gray7/*.sdc demo/gray7/*.tcl) lef/localclockcells_sites.lef \
+	$(GRAY7_CELLS:%=build/gds/%.gds) $(foreach cell,$(GRAY7_CELLS),cells/$(cell)/$(cell).lef) $(wildcard lib/*.lib)
+
+gray7: build/block/6_final.odb
+
+build/block/6_final.odb: $(GRAY7_INPUTS)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf build/block
+	@mkdir -p build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/demo/gray7/config.mk WORK_HOME=$(CURDIR)/build/block/flow \
+		> build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
+	@grep -h "Number of violations" build/block/flow/logs/ihp-sg13g2/gray7/base/5_2_route.log | tail -n 1
+	cp $(GRAY7_RESULTS)/6_final.v $(GRAY7_RESULTS)/6_final.gds $(GRAY7_RESULTS)/6_final.def $(GRAY7_RESULTS)/6_final.spef build/block/
+	cp $(GRAY7_RESULTS)/6_final.odb $@
+
+# the Icarus testbench on the structural and the routed netlist
+gray7-sim: build/block/6_final.odb
+	sh demo/gray7/tb/run.sh demo/gray7/gray7.v
+	sh demo/gray7/tb/run.sh build/block/6_final.v
+
+# the counter from its CML ports at hot, at the low end of its input range (review R2)
+GRAY7_CELL_NETLISTS = $(GRAY7_CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_buf_2.spice
+
+build/extracted/sg13g2_buf_2.spice:
+	signoff extract signoff/localclockcells.toml sg13g2_buf_2
+
+GRAY7_LOW_MHZ = 700
+
+gray7-hot: build/block/6_final.odb $(GRAY7_CELL_NETLISTS)
+	$(PYTHON) demo/gray7/hot_run.py --corner hot --mhz $(GRAY7_LOW_MHZ)
+
 # pytest exits 5 when it collects nothing, which must fail too
-test: all
+test: all gray7 gray7-sim gray7-hot
 	$(PYTHON) -m pytest -q tests || { status=$$?; [ $$status -ne 5 ] || echo "pytest ran no test" >&2; exit $$status; }
 
 signoff:

@@ -34,8 +34,11 @@ in the order the issues are taken.
      - A counter clocked near fmin loses state in its slowest bits.
      - Lowest counter input frequency is 64 times the largest hot fmin; fmin bound 20 MHz.
      - Bench ``fmin`` at hot and rows ``*_fmin``: 9.1, 7.1 and 1.8 MHz for lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1
-       and lo_tspc_div2_1 ("Toggle rate, node b and fmin"), so the counter needs about 0.58 GHz or more. Open:
-       the extracted counter at hot (Gray counter issues).
+       and lo_tspc_div2_1 ("Toggle rate, node b and fmin"), so the rule gives 583 MHz. ``make gray7-hot`` runs
+       the counter from its CML ports at hot on the extracted cells with the routed wiring through 130 steps
+       ("The Gray counter", section Runs at hot): it passes at 700 MHz, the stated low end. At 600 MHz the codes
+       are right but b6's own output sags to 73% of vdd, because fmin.sp stretches one phase at a time; that
+       run is the listed miss ``tests/test_gray7_run.py::test_hot_at_64_times_fmin``.
    * - R3
      - Parameters checked one by one let a finger fall under 0.30 um or off the 5 nm grid.
      - Joint check of w/ng, error naming both parameters; corner sets in params.toml.
@@ -44,7 +47,10 @@ in the order the issues are taken.
    * - R4
      - ORFS buffers the CML ports and may swap our flip-flops.
      - DONT_BUFFER_PORTS, set_dont_touch, no resizing of our cells.
-     - Open: the routed Gray counter.
+     - ``demo/gray7/config.mk`` and ``dont_touch.tcl`` ("The Gray counter", section Layout);
+       tests/test_gray7.py::test_routed_netlist_equals_structural holds the routed netlist to ``gray7.v``
+       instance by instance and pin by pin, and ``make gray7-hot`` simulates the extracted counter from its
+       CML ports.
    * - R5
      - The plain rppd reference falls under 140 uA at slow; the tail node of lo_cml2cmos_1 is too low.
      - VGS/R reference with start-up; tail and input pair sized for slow.
@@ -89,7 +95,9 @@ in the order the issues are taken.
    * - R12
      - Same-named subcells collapse when ORFS merges cell GDS.
      - Flat cell GDS, or subcells prefixed by the cell's name.
-     - tests/test_gds.py (no shared subcell names). Open: ``routed`` on the Gray counter.
+     - tests/test_gds.py (no shared subcell names); signoff's ``routed`` on the Gray counter (LVS of 733
+       devices, DRC clean), and tests/test_gray7.py::test_merged_gds_holds_each_cell_once_as_drawn, which
+       compares each of our cells in the merged GDS with its own GDS layer by layer.
    * - R13
      - pcells.toml could drift from the library's kind, kit and corners.
      - Locked signoff/pcells.limits.toml.

@@ -225,13 +225,18 @@ their sizes). Then t = C x dV / I = 13.1 fF x 0.349 V / 17.1 nA = 268 ns, agains
 (``tests/test_fmin.py::test_hand_div2_low1_phase``, which allows 25%).
 
 The counter's lowest input frequency is 64 times the largest hot fmin of its cells (review R2): 64 x 9.1 MHz,
-about 0.58 GHz, with lo_tspc_dfsbp_1 in the slow stages. The bench is for the hot corner only, where the rows
+about 0.58 GHz. A run of the counter itself at hot ("The Gray counter", section Runs at hot) showed that this
+is not enough. At 600 MHz the last divider sees a 53 ns high phase followed by a 53 ns low phase, and its
+output sags to 73% of vdd, although either phase alone is far shorter than the 278 ns above. The bench
+stretches one phase at a time, so it misses that case, and the counter's range starts at 700 MHz. The bench is for the hot corner only, where the rows
 are. At typ every divider case keeps its state through the whole 20 us bracket, so the bench fails there by
 design; the flip-flops then hold 14.4 us (TSPC) and 18.3 us (MTSPC).
 
 What this does not cover
 ------------------------
 
+* A cell clocked with both phases long in turn, as the counter's last stages are, is not a case of the fmin
+  bench (above).
 * The toggle rows of lo_mtspc_div2_2 and the fmin rows of lo_mtspc_dfsbp_2 and lo_mtspc_div2_2 wait for
   those cells (issue 19); they stand in ``signoff/pending``.
 * No figure here runs with mismatch. The toggle rate is not measured at hot, where no row asks for it.

@@ -78,7 +78,9 @@ make test
 `make` builds every cell's GDS (`build/gds/`), every listed parameter set as its own GDS and CDL
 (`build/pcells/`), every LEF (`build/lef/`) and the Liberty of every characterised corner (`build/lib/`), then
 prints a table of the cells with their width, height and area.
-`make test` runs the pytest suite in `tests/`, which also measures the built GDS, so it builds first.
+`make test` builds first, places and routes the Gray counter (`make gray7`), runs its Icarus testbench on the
+structural and the routed netlist (`make gray7-sim`) and its hot run (`make gray7-hot`), then runs the pytest
+suite in `tests/`, which also measures the built GDS and the routed block.
 
 Magic writes the metal of the pins and obstructions but no cut layer, so the LEF step then copies every Via1
 (and higher) cut of the GDS into the LEF, as port geometry of its pin or as OBS, and checks the result
@@ -120,12 +122,30 @@ the kit's sg13g2_dfrbp_1 wired the same way, at typ and slow, all on the netlist
 `reports/toggle.md`. It takes about 10 minutes on three cores. The node_b and fmin figures come from signoff's
 benches of the same names. doc/study.rst gives all three with the runs that made them.
 
+## The Gray counter
+
+`demo/gray7` is the paper's asynchronous 7-bit Gray counter: lo_cml2cmos_1 takes the CML clock, seven
+lo_tspc_div2_1 count it in binary, and three lo_tspc_dfsbp_1 and three lo_mtspc_dfsbp_1 turn the count into Gray
+code, with kit buffers on the outputs. `make gray7` places and routes it with OpenROAD-flow-scripts
+(`$FLOW_HOME`) into `build/block/`, which signoff's `routed` check reads:
+
+```
+make gray7        # build/block/6_final.odb and .gds
+make gray7-sim    # Icarus testbench on demo/gray7/gray7.v and on the routed netlist
+make gray7-hot    # the extracted counter at hot at 700 MHz, the low end of its input range
+```
+
+The block is 100 by 100 um with 21 instances, and routes with no violation in about 2 minutes. It counts from
+700 MHz (at hot, where leakage is worst) up to the converter's 3.5 GHz at typ and 2.5 GHz at slow. doc/gray7.rst
+describes the block, its pins and its runs.
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | KLayout, with its Python module (`pip install klayout`) | drawing the cells and reading the GDS in tests |
 | Magic | writing the LEF abstracts |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) | placing and routing the Gray counter |
 | ngspice | simulating the benches and characterising the cells |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | reading the Liberty and the Verilog models back in the tests |
 | signoff | DRC, LVS, extraction, LEF, abutment and model checks |
@@ -145,9 +165,10 @@ listed parameter set. Only a run whose last line is SIGNOFF PASS is signed off. 
 everything that failed is listed in `signoff/pending`, each with its reason, and those items are still open.
 
 The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original), logic,
-liberty, arcs and rebuilt pass for the four drawn cells at typ, slow and hot, and `faults` catches all five
-planted faults. The routed Gray counter, the spec rows whose benches or cells are not built yet, the converter's
-rate, delay and chain rows, and the divider's area goal are open. The parameter-set run ends SIGNOFF PASS.
+liberty, arcs and rebuilt pass for the four drawn cells at typ, slow and hot, `routed` passes on the Gray
+counter, and `faults` catches all five planted faults. The spec rows whose benches or cells are not built yet,
+the converter's rate, delay and chain rows, and the divider's area goal are open. The parameter-set run ends
+SIGNOFF PASS.
 
 ## Documents
 
@@ -159,4 +180,5 @@ rate, delay and chain rows, and the divider's area goal are open. The parameter-
 | doc/characterisation.rst | how `char/` characterises a cell, the figures at three corners beside the kit's flip-flop, and its cost |
 | doc/cml2cmos.rst | the converter lo_cml2cmos_1: circuit, layout, benches and its figures after extraction |
 | doc/study.rst | toggle rate against the kit's divider, node b and supply current of TSPC and MTSPC, fmin at hot |
+| doc/gray7.rst | the Gray counter: circuit, pins, input range, the routed block and its runs |
 | doc/design_review.rst | the review findings and the test or run that covers each |
