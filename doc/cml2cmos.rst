@@ -183,6 +183,120 @@ chain rows stand in signoff/pending with the figures above.
 The chain's clock has the converter's own duty; unlike the toggle bench, the bench does not skew the source to 45
 and 55%.
 
+Choosing a new circuit
+~~~~~~~~~~~~~~~~~~~~~~
+
+The rows need a new circuit, not new sizes, and it is chosen on the schematic first, from open-loop topologies
+compared side by side. ``benches/sizing/cml2cmos_compare.py`` runs each candidate (a subcircuit in
+``benches/sizing/cml2cmos/NAME.cdl`` with the wiring that the first layout extracted on the matching nodes:
+10 fF on the stage-1 outputs and the tail, 3 to 4 fF on later nodes) at typ and slow, with 9 fF on VBN and
+2 fF on each input. Y clocks the extracted lo_tspc_div2_1, whose Q and Q_N each clock another, as in the chain
+bench. The bias stand-in gives 50 uA a unit at typ and 40 uA at slow, which the planned VGS/R reference is
+expected to give at 125 C (review M7). Each grid point (0.5 GHz steps) is one run of 10 periods to settle and
+16 judged, from which come the rate (full swing, 45 to 55% duty, every lower point passing), the chain rate and
+Y's duty. The 1 GHz point gives the slower-edge delay. A DC deck gives the polarity, swing, trip points, idle
+levels, static power and the stage-1 load current, and a step deck the input capacitance by the charge INP draws
+(as char/converter.py). tests/test_cml2cmos_compare.py checks the harness's own logic on synthetic runs and on
+the recorded DC and charge logs of today's circuit, whose figures (8.5 mV, 200.8 uA, 28.7 fF) it reproduces.
+
+Today's circuit on the harness gives 236 / 329 ps, 4.0 / 2.5 GHz and 26.7 fF without the pin wiring, as a trial
+outside the project had found (26.9 fF), so the harness and the extracted netlist agree.
+
+.. list-table:: Round 1 (``python3 benches/sizing/cml2cmos_compare.py today topo_a topo_a_fast b_pair3k``, typ / slow)
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - figure
+     - today
+     - topo_a
+     - topo_a_fast
+     - b_pair3k
+   * - stages after the input pair
+     - 4
+     - 4
+     - 4
+     - 3
+   * - rate, full swing and 45 to 55% duty
+     - 4.0 / 2.5 GHz
+     - 4.0 / 2.5 GHz
+     - 4.0 / 2.5 GHz
+     - 2.5 / 1.0 GHz
+   * - chain, the loaded divider divides
+     - 4.0 / 2.5 GHz
+     - 4.0 / 2.0 GHz
+     - 4.0 / 2.5 GHz
+     - 2.5 / 1.5 GHz
+   * - delay, slower edge, 1 GHz
+     - 236 / 329 ps
+     - 260 / 349 ps
+     - 248 / 332 ps
+     - 250 / 345 ps
+   * - Y duty at 5 GHz typ, 3 GHz slow
+     - Y does not switch
+     - Y does not switch
+     - Y does not switch
+     - Y does not switch
+   * - Y duty at 1 GHz
+     - 50.3 / 50.7%
+     - 51.1 / 50.4%
+     - 51.0 / 50.4%
+     - 48.9 / 51.6%
+   * - input capacitance, typ
+     - 28.7 fF
+     - 20.4 fF
+     - 20.4 fF
+     - 24.7 fF
+   * - hysteresis
+     - 8.5 / 9.5 mV
+     - 11.5 / 19.5 mV
+     - 11.5 / 19.5 mV
+     - 42.4 / 74.4 mV
+   * - idle at a rail
+     - yes / yes
+     - yes / yes
+     - yes / yes
+     - yes / no (0.13 V)
+   * - static power
+     - 970 / 535 uW
+     - 616 / 407 uW
+     - 806 / 531 uW
+     - 525 / 347 uW
+   * - area, sum of w x l
+     - 18.5 um2
+     - 25.5 um2
+     - 31.6 um2
+     - 20.9 um2
+
+topo_a is the topology the plan names: stage 1 as today without its hysteresis pair and with the whole four-unit
+tail, then two mirror-loaded differential amplifiers (an NMOS pair on op and on with a PMOS diode mirrored to the
+output, one for each polarity, four units each), the ya/yb inverters with weak cross-coupling and the output
+inverter. Its switching point is set by the matched mirrors and its idle state by the ya/yb hysteresis alone.
+topo_a_fast gives each amplifier six units. b_pair3k is the best of the three-stage candidates: a second NMOS
+pair with diode and cross-coupled PMOS loads straight into the output inverter, whose twin and keepers restore
+the duty. Three more three-stage candidates did worse: PMOS loads on the input pair (b_pload3, the low level
+pinned just above the tail node, so R5 fails and one edge is three times slower), a DCVS stage (b_dcvs3, a
+current ratio again, 61 to 68% duty at 1 GHz), and a second pair straight into the output (b_pair3, no latch,
+2.0 / 0 GHz).
+
+Nothing in round 1 passes 5 GHz at typ, 3 GHz at slow or 250 ps at slow. The hand estimates were far too
+optimistic: 165 ps at slow for topo_a against 349 ps simulated. Probes of the internal nodes at slow put the
+first limit in stage 1 itself. With 2 kohm loads and 10 fF of wiring on op and on, its time constant is 45 to
+55 ps at slow, and at 4 to 4.5 GHz at typ op and on swing only 0.08 to 0.1 V each side, so every candidate that
+keeps today's stage 1 tops out near 4 GHz and spends about 70 ps in it at slow. The second limit is the level
+shift: an NMOS second pair fed from about vdd - 0.2 V has its tail node at 0.25 to 0.4 V, so its outputs cannot
+fall below about 0.3 V at slow, 0.2 V under the inverter trip point. Loads that hold the second stage's common
+mode at the trip point (a resistor, a replica inverter) track it within 20 to 40 mV but give a gain of about
+1.5, and only the mirror-loaded amplifiers gave nearly rail-to-rail outputs, at about 120 ps at slow. Fewer
+stages were slower, not faster, because a node pulled up by a PMOS diode or held by a ratioed latch has one edge
+about three times slower than the other, and that edge sets the slower-edge delay.
+
+The input pair must keep the tail node at 0.35 V or more at slow with four units (review R5), which takes an
+8 um pair (0.352 V; 6 um gives 0.329 V). Its gate capacitance alone puts the input near 20 fF, so the 15 fF aim
+of review M1 cannot be met together with R5 at four units.
+
+The search goes on with a faster stage 1 (lower load resistance with the same units) and a faster second
+stage, and the four rows stay in signoff/pending until a circuit meets them after extraction.
+
 Area and power
 ~~~~~~~~~~~~~~
 
