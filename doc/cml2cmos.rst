@@ -294,8 +294,110 @@ The input pair must keep the tail node at 0.35 V or more at slow with four units
 8 um pair (0.352 V; 6 um gives 0.329 V). Its gate capacitance alone puts the input near 20 fF, so the 15 fF aim
 of review M1 cannot be met together with R5 at four units.
 
-The search goes on with a faster stage 1 (lower load resistance with the same units) and a faster second
-stage, and the four rows stay in signoff/pending until a circuit meets them after extraction.
+Round 2 tried to make stage 1 and the second stage faster. A lower load resistance made things worse: stage 1
+is not bandwidth-limited at these rates, and its differential output at 5 GHz typ follows I x R (219 mV at
+2 kohm and five units, 139 mV at 0.75 kohm), while the second stage needs that swing. With topo_a's amplifiers a
+1 kohm load gave 407 ps at slow and failed 4.0 GHz at typ. Two kilohms is about the most the pair tolerates
+before it leaves saturation at slow. Of the second stages tried, only the mirror-loaded amplifier worked. Diode
+and cross-coupled PMOS loads must run at 10 uA/um or less to fit in 1.08 V and have one edge two to three times
+slower; an rppd-loaded second stage is fast (about 30 ps) but cannot fall below about 0.5 V at slow; NMOS source
+followers into inverters sat at 0.2 to 0.4 V through the body effect.
+
+.. list-table:: Round 2 (``python3 benches/sizing/cml2cmos_compare.py today topo_a c_ota6 c_ota6w c_ota8 c_direct``, typ / slow)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - c_ota6
+     - c_ota8
+     - c_direct
+   * - stages after the input pair
+     - 4
+     - 4
+     - 3
+   * - rate, full swing and 45 to 55% duty
+     - 4.5 / 2.5 GHz
+     - 4.5 / 2.5 GHz
+     - 4.0 / 2.5 GHz
+   * - chain, the loaded divider divides
+     - 4.5 / 2.5 GHz
+     - 4.5 / 2.5 GHz
+     - 3.5 / 2.5 GHz
+   * - delay, slower edge, 1 GHz
+     - 221 / 293 ps
+     - 223 / 292 ps
+     - 187 / 242 ps
+   * - Y duty at 5 GHz typ, 3 GHz slow
+     - 42.4 / 39.9%, fails
+     - 43.9 / 42.8%, fails
+     - 55.7 / 58.0%, fails
+   * - Y duty at 1 GHz
+     - 50.9 / 49.8%
+     - 50.9 / 49.9%
+     - 49.6 / 50.6%
+   * - input capacitance, typ
+     - 31.6 fF
+     - 31.6 fF
+     - 31.5 fF
+   * - hysteresis
+     - 5.5 / 5.9 mV
+     - 5.5 / 5.0 mV
+     - none (an offset of 1.8 mV)
+   * - static power
+     - 807 / 525 uW
+     - 1002 / 654 uW
+     - 834 / 536 uW
+   * - stage-1 load current
+     - 248.1 / 186.3 uA
+     - 248.1 / 186.3 uA
+     - 248.1 / 186.3 uA
+   * - area, sum of w x l
+     - 31.8 um2
+     - 37.7 um2
+     - 30.7 um2
+
+c_ota6 is the best so far: stage 1 with 2 kohm loads, a 12 um pair and five units (248 uA at typ, inside the
+tail row, and a tail node of 0.363 V at slow for review R5), two mirror-loaded amplifiers of a 3 um pair, 4.5 um
+mirror PMOS and six units each (the best of a 96-point sweep), ya/yb with 0.3 um cross-coupling and the output
+inverter. c_ota8 gives the amplifiers eight units, and c_direct drops ya/yb, which saves about 50 ps but leaves
+no hysteresis and an offset that sets the idle state, which review M6 rules out.
+
+.. list-table:: Where the delay goes at slow: differential crossings after the input crossing, 1 GHz (ps)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - node
+     - c_ota6
+     - c_direct
+     - topo_a
+   * - op - on
+     - 59
+     - 59
+     - 50
+   * - s2p - s2n
+     - 144
+     - 156
+     - 170
+   * - yb - ya
+     - 235
+     - none
+     - 281
+   * - Y, rise / fall
+     - 292 / 291
+     - 236 / 242
+     - 345 / 349
+
+Even from an ideal step on op and on, the best amplifier, inverter and output chain takes about 180 ps at slow.
+Stage 1's common mode sits near 0.88 V there, so the mirror PMOS must conduct with a source-gate voltage of
+0.62 V or less and is large and slow, and the amplifiers' tail nodes sit at only 0.10 to 0.16 V, so they are
+short of current and their outputs ramp at about 8 mV/ps. With the wiring halved (5 fF on op and on, 2 fF
+elsewhere) c_ota6 reaches 5.0 GHz at typ and 3.0 GHz at slow with 270 ps, so even a much tighter layout would
+reach the rates with no margin for extraction and still miss the delay.
+
+After two rounds no open-loop candidate meets the rows on the schematic, and no circuit has been chosen or
+drawn. Two directions have not been tried: a capacitor-bypassed rppd level shift after stage 1, so that the
+next stage can be plain inverters, and a wiring budget agreed with the layout first. The four rows stay in
+signoff/pending until a circuit meets them after extraction.
 
 Area and power
 ~~~~~~~~~~~~~~
