@@ -150,7 +150,7 @@ GRAY7_CELL_NETLISTS = $(GRAY7_CELLS:%=build/extracted/%.spice) build/extracted/s
 build/extracted/sg13g2_buf_2.spice:
 	signoff extract signoff/localclockcells.toml sg13g2_buf_2
 
-GRAY7_LOW_MHZ = 700
+GRAY7_LOW_MHZ = 680
 
 gray7-hot: build/block/6_final.odb $(GRAY7_CELL_NETLISTS)
 	$(PYTHON) demo/gray7/hot_run.py --corner hot --mhz $(GRAY7_LOW_MHZ)

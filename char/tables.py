@@ -20,8 +20,8 @@ PIN_STOP = 7.0e-9
 # where the output of a delay table must have settled
 SETTLED = 6.1e-9
 # A value stored in a search must still stand this long after the edge. Taken marginally, it decays within a few
-# ns while CLK stays high: in lo_tspc_dfsbp_1 at hot, D falling 26 ps before the edge leaves Q high at 6.1 ns and
-# low by 8 ns.
+# ns while CLK stays high: in lo_tspc_dfsbp_1 at hot, D falling 24 ps before the edge leaves Q high at 6.1 ns and
+# low by 7.5 ns.
 HELD = EDGE + 2.5e-9
 SEARCH_STOP = HELD + 0.1e-9
 # the searched time never moves an edge past the side inputs

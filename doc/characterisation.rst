@@ -42,11 +42,14 @@ We did not extrapolate: a slower clock edge at a dynamic cell can turn on the cl
 together (review C4c). Both flip-flops work at 0.4 ns at every corner.
 
 The divider does not. At hot a CLK ramp of 0.4 ns lets ``c`` fall while MP1 still conducts, and a free-running
-divider at that slew stays low instead of dividing (it divides at 0.3 ns, and at 0.4 and 0.5 ns at typ and slow).
-Its ``char.toml`` therefore narrows its slews to 0.02, 0.05, 0.1, 0.15 and 0.2 ns, and its constraint slews to
-0.02, 0.1 and 0.2 ns, so its Liberty gives every pin ``max_transition`` 0.2 ns at every corner. The CLK to Q table
-of the divider at hot with the library's slews, recorded in ``tests/cases/char/delay_clk_q_div2_hot.log``, shows
-the failure: at 0.4 ns and 40 fF, Q has sunk to 1.18 V before the clock falls.
+divider at that slew no longer divides: Q rises at every clock edge and falls back about 0.2 ns later, while the
+clock is still high. It divides at 0.3 ns, and at 0.4 to 0.6 ns at typ and slow (short runs of the extracted cell
+with a 5 ns clock period and 1 fF loads, whose decks were not kept). Its ``char.toml`` therefore narrows its slews
+to 0.02, 0.05, 0.1, 0.15 and 0.2 ns, and its constraint slews to 0.02, 0.1 and 0.2 ns, so its Liberty gives every
+pin ``max_transition`` 0.2 ns at every corner. The CLK to Q deck of the divider at hot, run by hand with the
+library's slews, shows the same failure: at 0.4 and 0.5 ns, with 1 fF or 40 fF on Q, Q has risen and fallen back
+under 1 mV before the clock falls. ``tests/cases/char/delay_clk_q_div2_hot.log`` records that table on the divider
+as drawn before its ``cn`` and ``y`` inverters, where Q had sunk to 1.18 V at 0.4 ns and 40 fF.
 
 How a table runs
 ----------------
@@ -106,11 +109,12 @@ when Q never rises above 10% of VDD in those 2.5 ns. The result is the least pas
 
 The 2.5 ns matter at hot. A value taken with D moving close to the edge leaves ``c`` part-way between the rails,
 and with CLK held high it then decays (the charge sharing of review C4b does the rest). In lo_tspc_dfsbp_1 at hot,
-with D falling at 100 ps slew 26 ps before a 20 ps clock edge, Q stands at 1.32 V 1.1 ns after the edge and has
-fallen to 0.6 mV 3 ns after it; at 15 ps before the edge Q still stands at 11.9 ns. Our first judgement looked at
-1.1 ns and gave a hold of -29.4 ps there, and signoff's ``arcs``, which watches Q for about 2.2 ns after the edge,
-found the cell failing at -26.3 ps. The later judgement costs no measurable CPU time, since the quiet tail of a
-transient takes few steps.
+with D falling at 100 ps slew 24 ps before a 20 ps clock edge, Q stands at 1.30 V 1.1 ns after the edge and has
+fallen to 0.1 mV 2.5 ns after it. At 8 ps before the edge Q still stands at 11.9 ns. A judgement at 1.1 ns would
+give a hold of about -25 ps there, which signoff's ``arcs``, watching Q for about 2.2 ns after the edge, would
+fail. Judged at 2.5 ns the hold is -19.1 ps, the figure of the hot Liberty. These figures are from a copy of the
+hold deck in ``build/char/hot/lo_tspc_dfsbp_1/`` with D moved in 1 ps steps. The later judgement costs no
+measurable CPU time, since the quiet tail of a transient takes few steps.
 
 The first point of a table is searched over a wide bracket (-300 to 500 ps, or 10 to 600 ps for a pulse) in
 nine steps. Every later point is next to the one before (the points of a 3x3 table are taken row by row, turning at
@@ -155,7 +159,7 @@ Its leakage states are the four levels of CLK and PRE_B. One of them is large: w
 high, nothing drives ``b`` (MP4 is off, and MN3 is off with ``a`` low), leakage leaves it near 0.64 V at typ,
 and stage 3 then conducts from VDD to VSS. The DC solution draws 13.9 uW (11.6 uA) at typ, and the cell's mean
 leakage in Liberty is set by that state. A divider whose clock is to stop should have PRE_B held low, where it
-draws under 0.4 nW at typ with CLK at either level; with CLK stopped low and PRE_B high it draws 40 nW.
+draws under 0.5 nW at typ with CLK at either level. With CLK stopped low and PRE_B high it draws 1.7 nW.
 
 The converter
 ~~~~~~~~~~~~~
@@ -179,16 +183,16 @@ VBN comes from an ideal 50 uA, fed from ground, into one bias unit.
 The Liberty group has a combinational arc from INP (positive unate) and one from INN (negative unate) with the
 same tables, because the pair switches together, and Y's function is ``INP&!INN``. With ``legal = "INP ^ INN"``
 signoff's ``logic`` drives only the two states where the pair differs. VBN is an input with a direction only
-(``bias = {VBN = "open"}``, the fixture drives it). A converter costs about 0.4 CPU-minutes a corner.
+(``bias = {VBN = "open"}``, the fixture drives it). A converter costs about 0.7 CPU-minutes a corner.
 
 Results
 -------
 
 ``make lib`` characterised lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1 and lo_tspc_div2_1 at typ, slow and hot into the three
-files of ``lib/``, and ``signoff run signoff/localclockcells.toml --only logic,liberty,arcs,rebuilt`` passed every
-item: logic 37 of 37, liberty 60 of 60, arcs 291 of 291 and rebuilt 6 of 6. The kit's static flip-flop with the same
-outputs is given beside them from its own typical Liberty, at its nearest grid point (0.0186 ns, 0.001 pF). The
-divider has no D, so it has no setup or hold.
+files of ``lib/``, and in the library run ``signoff run signoff/localclockcells.toml`` on those files every item of
+these checks passed: logic 43 of 43, liberty 76 of 76, arcs 309 of 309 and rebuilt 7 of 7. The kit's static
+flip-flop with the same outputs is given beside them from its own typical Liberty, at its nearest grid point
+(0.0186 ns, 0.001 pF). The divider has no D, so it has no setup or hold.
 
 .. list-table:: Typical corner (tt, 1.20 V, 25 C), 0.02 ns input slew
    :header-rows: 1
@@ -200,50 +204,52 @@ divider has no D, so it has no setup or hold.
      - lo_tspc_div2_1
      - sg13g2_dfrbp_1
    * - CLK to Q rise / fall, 1 fF (ps)
-     - 110 / 122
-     - 97 / 109
-     - 100 / 103
+     - 103 / 111
+     - 101 / 110
+     - 194 / 196
      - 190 / 172
    * - setup, D rise / fall (ps)
-     - 44 / 88
-     - 142 / 97
+     - 41 / 78
+     - 144 / 97
      -
      - 112 / 115
    * - hold, D rise / fall (ps)
-     - 19 / -41
-     - 16 / -44
+     - 17 / -34
+     - 17 / -44
      -
      - -56 / -32
    * - recovery / removal of PRE_B or RESET_B (ps)
-     - 44 / 0
-     - 141 / 2
-     - 61 / -3
+     - 41 / 2
+     - 142 / 2
+     - 47 / -3
      - 120 / -103
    * - least CLK high / low pulse (ps)
-     - 81 / 91
-     - 66 / 98
-     - 77 / 63
+     - 80 / 80
+     - 77 / 98
+     - 84 / 60
      - 112 / 131
    * - least PRE_B low pulse (ps)
-     - 75
-     - 77
-     - 156
+     - 69
+     - 79
+     - 113
      -
    * - pin capacitance CLK / D / PRE_B (fF)
-     - 4.08 / 1.70 / 3.60
-     - 4.53 / 2.02 / 4.37
-     - 7.94 / - / 1.95
+     - 4.87 / 2.05 / 4.27
+     - 4.52 / 2.02 / 4.37
+     - 7.99 / - / 2.22
      - 2.80 / 1.55 / -
    * - mean leakage (pW)
-     - 481
-     - 5911
-     - 3.50e6
+     - 1240
+     - 6203
+     - 3.49e6
      - 567
 
-Both flip-flops are faster from the clock than the kit's static cell and half its area, at a higher clock load.
-MTSPC needs more setup for a rising D and more recovery, because node b is precharged only after ``a`` has fallen
-(through MP9), and a preset taken with a clock edge leaves b discharged. The divider's clock load is twice a
-flip-flop's, since its first three stages are drawn as two chains each for its toggle rate.
+Both flip-flops are faster from the clock than the kit's static cell in under 60% of its area, at a higher clock
+load. MTSPC needs more setup for a rising D and more recovery, because node b is precharged only after ``a`` has
+fallen (through MP9), and a preset taken with a clock edge leaves b discharged. The divider's clock load is 1.6
+to 1.8 times a flip-flop's, since its first three stages are drawn as two chains each for its toggle rate. Its
+CLK to Q is the slowest in the table, because Q comes three inverters after ``c`` (through ``cn`` and ``y``) so
+that neither output's load reaches ``c`` or the other output.
 
 .. list-table:: Slow (ss, 1.08 V, 125 C) and hot (ff, 1.32 V, 125 C), 0.02 ns input slew
    :header-rows: 1
@@ -255,44 +261,44 @@ flip-flop's, since its first three stages are drawn as two chains each for its t
      - lo_tspc_div2_1
      - sg13g2_dfrbp_1, slow
    * - CLK to Q rise, 1 fF (ps)
-     - 177 / 80
-     - 156 / 71
-     - 157 / 74
+     - 164 / 75
+     - 163 / 74
+     - 310 / 139
      - 293
    * - CLK to Q fall, 1 fF (ps)
-     - 196 / 89
-     - 172 / 80
-     - 162 / 74
+     - 177 / 81
+     - 174 / 80
+     - 314 / 141
      - 270
    * - setup, D rise (ps)
-     - 67 / 25
-     - 227 / 103
+     - 62 / 25
+     - 228 / 105
      -
      -
    * - setup, D fall (ps)
-     - 137 / 59
+     - 120 / 53
      - 150 / 67
      -
      -
    * - hold, D rise / fall (ps)
-     - 36 / -62, 12 / -17
-     - 28 / -67, 9 / -20
+     - 33 / -55, 12 / -14
+     - 30 / -67, 11 / -20
      -
      -
    * - recovery (ps)
-     - 70 / 25
-     - 223 / 102
-     - 95 / 38
+     - 62 / 23
+     - 225 / 103
+     - 72 / 28
      -
    * - least CLK high pulse (ps)
-     - 134 / 62
-     - 100 / 49
-     - 114 / 70
+     - 129 / 66
+     - 113 / 65
+     - 132 / 62
      -
    * - mean leakage (pW)
-     - 1038 / 53360
-     - 1137 / 55830
-     - 1.39e6 / 1.32e7
+     - 1554 / 77960
+     - 1477 / 72940
+     - 1.39e6 / 1.30e7
      -
 
 The kit ships no Liberty at 1.32 V and 125 C, so the hot column has no kit figure. The kit's slow figures are from
@@ -307,17 +313,18 @@ We list them and changed no circuit for them.
 
 In MTSPC with CLK stopped high and D high, the DC solution leaves b at 0.93 V at typ (MP4 is off, MP9 on and
 nothing holds b), which turns the stage-3 pull-down fully on and the stage-3 PMOS weakly on, and the cell draws
-45 nW. TSPC draws 1.4 nW in that state. In the divider, with CLK stopped high and PRE_B high, ``b`` floats near
-0.64 V and stage 3 conducts: 13.9 uW at typ, 5.6 uW at slow and 52.4 uW at hot. signoff's ``arcs`` solves that
+45 nW. TSPC draws 3.7 nW in that state. In the divider, with CLK stopped high and PRE_B high, ``b`` floats near
+0.64 V and stage 3 conducts: 13.9 uW at typ, 5.6 uW at slow and 51.8 uW at hot. signoff's ``arcs`` solves that
 state from its own starting point and gets the same power to four digits at every corner.
 
 Cost
 ----
 
-``make char`` prints the CPU time of its ngspice processes, and ``build/char/CORNER/CELL.json`` keeps it per
-table. ``make lib`` runs one cell at a time with 8 workers on this machine's 8 cores:
+``make char`` prints the CPU time of its ngspice processes, and ``build/char/CORNER/CELL.json`` keeps it per table.
+The files in ``lib/`` come from runs with 6 workers (lo_mtspc_dfsbp_1 and lo_cml2cmos_1) and 4 workers
+(lo_tspc_dfsbp_1 and lo_tspc_div2_1), while other simulations shared the machine's 8 cores:
 
-.. list-table:: CPU-minutes of ``make lib`` after the last change to ``char/``
+.. list-table:: CPU-minutes of the runs that wrote ``lib/`` (``cpu_s`` in ``build/char/CORNER/CELL.json``)
    :header-rows: 1
    :widths: 28 12 20 20 20
 
@@ -328,52 +335,45 @@ table. ``make lib`` runs one cell at a time with 8 workers on this machine's 8 c
      - hot
    * - lo_tspc_dfsbp_1
      - 25
-     - 6.10
-     - 6.09
-     - 5.75
+     - 6.50
+     - 6.17
+     - 6.37
    * - lo_mtspc_dfsbp_1
      - 25
-     - 6.45
-     - 6.76
-     - 6.58
+     - 6.87
+     - 6.95
+     - 6.95
    * - lo_tspc_div2_1
      - 18
-     - 5.45
-     - 5.10
-     - 5.11
+     - 5.98
+     - 6.15
+     - 5.36
    * - lo_cml2cmos_1
      - 2
-     - 0.38
-     - 0.41
-     - 0.42
+     - 0.70
+     - 0.71
+     - 0.77
 
-The whole run took 53.4 CPU-minutes and 7 min 29 s of wall time, inside the 60 CPU-minutes that the library
-may take at three corners (review R8), with 6.6 left for the cells still to come. The characterise stage of two
-.ci/run on clean clones of the same code took 56.7 CPU-minutes (487 s) and 48.7 CPU-minutes (422 s). The same cell at the same
-corner varied by up to 18% between runs of the same code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes
-in two runs on this machine), so the budget has no room for error. A flip-flop is to be brought to about 4
-CPU-minutes a corner before the drive-2 cells join (review N2).
+The four cells took 59.5 CPU-minutes at the three corners (57.3 of them the three central cells), just inside the
+60 CPU-minutes that the library may take (review R8), so nothing is left for the cells still to come. The CPU time
+of a table depends on what else the machine does, and no run of the cells as drawn now was made on an idle machine.
+On an earlier drawing of the cells the same cell at the same corner varied by up to 18% between runs of the same
+code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes), and a run on two cores
+(``taskset -c 0,1 make lib JOBS=2``) wrote the same three files to the last digit as a run with 8 workers, for 12%
+more CPU time. A flip-flop is to be brought to about 4 CPU-minutes a corner before the drive-2 cells join (review
+N2).
 
-The converter's row is from its own runs with 4 workers after its last change of size. A ``make lib JOBS=5`` of all
-four cells, run while other simulations shared the machine, took 35.6 CPU-minutes (1.3 of them the converter's),
-so the CPU time of a table depends on what else the machine does, and the 8-worker figures above are the ones
-to plan with. The converter adds about 1.2 CPU-minutes to them.
-
-On two cores (``taskset -c 0,1 make lib JOBS=2`` in a fresh clone, the code before the converter) the run took 59.8 CPU-minutes
-and 30 min 18 s of wall time, and wrote the same three files to the last digit. Per cell and corner the CPU time
-lay between 7% below and 22% above that of the 8-worker run, and in total the budget is used up.
-
-One transient of about 6 ns costs 0.3 to 0.4 s of CPU, most of it in the PSP model evaluation, and a cell takes
-about a thousand of them. The preset delay tables cost the most (four side states at every point, 37 to 46
-CPU-seconds each at every corner), then setup, hold, recovery and removal. The later judgement of the searches
-(2.5 ns after the edge instead of 1.1 ns) cost nothing measurable: the hold table of lo_tspc_dfsbp_1 at hot took
-22.5 CPU-seconds before the change and 21.5 after.
+In these runs one transient of 6 to 8 ns cost about 0.4 s of CPU in a flip-flop and 0.6 to 0.7 s in the divider,
+most of it in the PSP model evaluation, and a flip-flop took about 940 of them at a corner and the divider 529. The
+preset delay tables cost the most (four side states at every point, 33 to 47 CPU-seconds each), then setup, hold,
+recovery and removal.
 
 Hand check of CLK to Q_N
 ------------------------
 
 The last stage of the CLK to Q_N path in lo_tspc_dfsbp_1 is the inverter MN8/MP8 (0.74 um NMOS and 1.12 um
-PMOS at l = 0.13 um) driven by Q. Nothing hangs on Q_N but the table's load and the inverter's own
+PMOS at l = 0.13 um). Its gate is ``cn``, which the inverter MP10/MN10 drives from ``c``, so the Q output
+inverter and its load stay off this path. Nothing hangs on Q_N but the table's load and the inverter's own
 parasitics, so the way the Q_N tables grow with load can be worked out by hand from the two devices alone.
 ``tests/test_char_hand.py`` does that and compares the result with the typical Liberty
 (``lib/localclockcells_typ_1p20V_25C.lib``, written by ``make lib`` on the typical corner, tt models at
@@ -382,37 +382,40 @@ parasitics, so the way the Q_N tables grow with load can be worked out by hand f
 Slope against load
 ~~~~~~~~~~~~~~~~~~
 
-At the two largest loads (20 and 40 fF) the Q_N edge lasts 1.8 to 6 times as long as the edge of Q, so
-each added femtofarad is charged or discharged by one device whose gate is already at the rail. For such a
-step input the output needs C times the integral of dV / I_D(V) to swing from one level to another, where
-I_D is the drain current at \|V_GS\| = VDD with the output at V. The slope of the table against load is
-that integral. The 50% delay of the falling edge takes the NMOS over an output of 0.6 to 1.2 V, the rising
-edge takes the PMOS over 0 to 0.6 V, and the 20% to 80% transitions take 0.24 to 0.96 V. The test gets I_D
-from one ngspice DC sweep of both devices with the kit's ``mos_tt`` models.
+At the two largest loads (20 and 40 fF) the Q_N edge lasts 1.3 to 5.7 times as long as the edge of ``cn`` (20 to
+80%, in the stage run of the next section repeated at those loads with CLK slews of 0.02 and 0.4 ns), so each
+added femtofarad is charged or discharged by one device whose gate is already at the rail. For such a step input
+the output needs C times the integral of dV / I_D(V) to swing from one level to another, where I_D is the drain
+current at \|V_GS\| = VDD with the output at V. The slope of the table against load is that integral. The 50%
+delay of the falling edge takes the NMOS over an output of 0.6 to 1.2 V, the rising edge takes the PMOS over 0 to
+0.6 V, and the 20% to 80% transitions take 0.24 to 0.96 V. The test gets I_D from one ngspice DC sweep of both
+devices with the kit's ``mos_tt`` models.
 
 We did not use ln 2 times VDD / I_on. A linear resistor of VDD / I_on would give 2.87 kohm for the NMOS,
 30% above the table, because the device is a current source over most of the swing. The constant-current
-limit VDD / (2 I_on) gives 2.07 kohm, 6% low. The integral lies between the two because the current drops
+limit VDD / (2 I_on) gives 2.07 kohm, 7% low. The integral lies between the two because the current drops
 as V_DS falls. The on-currents are 290.0 uA for the NMOS and 236.7 uA for the PMOS.
 
-The finite edge of Q, the current through the opposing device while Q moves, and the charge coupled
-through the gate overlap all shift the delay by an amount that hardly depends on the load, so they enter
-the slope only through the part of the Q_N edge that overlaps the Q edge. We allow 10% for them. That is
-tight enough to tell the edges apart, since the PMOS figure is 26% above the NMOS figure for the delay and
-35% above it for the transition, and a factor of 2 in either direction fails by far. The test also checks
-that each table misses the other edge's hand figure and misses its own figure doubled or halved.
+The finite edge of ``cn``, the current through the opposing device while ``cn`` moves, and the charge
+coupled through the gate overlap all shift the delay by an amount that hardly depends on the load, so they
+enter the slope only through the part of the Q_N edge that overlaps the ``cn`` edge. We allow 10% for them.
+That is tight enough to tell the edges apart, since the PMOS figure is 26% above the NMOS figure for the
+delay and 35% above it for the transition, and a factor of 2 in either direction fails by far. The test also
+checks that each table misses the other edge's hand figure and misses its own figure doubled or halved.
 
 Intrinsic delay
 ~~~~~~~~~~~~~~~
 
 The intrinsic term is the NMOS slope above times the capacitance of Q_N without load. The test sums it
 from the extracted netlist (``build/extracted/lo_tspc_dfsbp_1.spice``). The drain junctions come from the
-AD and PD of the two devices on Q_N (X13 for MN8 and X2 for MP8), with a capacitance per area and per
+AD and PD of the two devices on Q_N (X3 for MN8 and X0 for MP8), with a capacitance per area and per
 perimeter that a small ngspice measurement gives. Off devices with stepped AD and PD have their drains
 pulled from 1.2 to 0.6 V, and the difference in the charge they draw is divided by the step and by the
 swing, so the figures are averages over the swing of the falling edge. Gate-edge junction and overlap
 capacitance depend on W only and drop out of the differences, so they are not counted. The wiring is the
-sum of the Cw capacitors on Q_N, with the one to Q counted twice because Q swings the other way.
+sum of the Cw capacitors on Q_N, with the one to ``cn`` counted twice because ``cn`` swings the other way.
+Q rises too, but it stands at 1.19 V by the time Q_N falls back through VDD, so its capacitor counts
+once.
 
 ==================================  ===========  ===========
 part of Q_N                          NMOS          PMOS
@@ -422,37 +425,42 @@ junction per perimeter (fF/um)       0.0207        0.0310
 drain junction (fF)                  0.339         0.548
 ==================================  ===========  ===========
 
-The wiring adds 0.477 fF (Cw23 to Q twice, Cw27 to VDD, Cw28 to VSS and Cw29 to c), so Q_N carries
-1.365 fF of its own and the intrinsic term is 2.99 ps.
+The wiring adds 0.525 fF (Cw31 to ``cn`` twice, Cw23 to Q, Cw28 to VDD, Cw29 to VSS and Cw30 to ``c``), so
+Q_N carries 1.413 fF of its own and the intrinsic term is 3.10 ps.
 
-The CLK to Q_N delay at the smallest load holds the whole path from CLK through b, c and Q, so the test
-compares only the share of the last stage. That share is the Q_N fall delay at 1 fF and 0.02 ns input slew
-(131.9 ps) less the CLK to Q rise delay extrapolated to no external load (106.2 ps), which leaves 25.7 ps.
-The hand figure for it is the NMOS slope times 1.365 fF plus the 1 fF load, which gives 5.2 ps. A tolerance
-of 30% would cover the junction and wiring estimate, but the stage misses by a factor of five and the test
-is kept as a listed miss. We reran the recorded deck once with Q probed. Q crosses half VDD at 105.5 ps,
-so the share is 26.4 ps, close to the extrapolation. Q_N first rises 53 mV above VDD through the overlap
-capacitance and only starts to fall once Q is past 0.9 V, so at this load the stage follows the 38 ps
-rise of Q, which a step-input model cannot describe.
+The CLK to Q_N delay at the smallest load holds the whole path from CLK through ``b``, ``c`` and ``cn``, so
+the test compares only the share of the last stage. It runs the extracted netlist once at the Liberty's
+smallest point (0.02 ns CLK slew, 1 fF on Q_N, Q unloaded) with the characteriser's sources and timeline,
+and takes the share as the time from ``cn`` rising through half VDD to Q_N falling through it. That run
+gives the Liberty's CLK to Q_N fall delay at the point to the last printed digit
+(``test_stage_run_repeats_the_liberty``). The hand figure for the share is the NMOS slope times the
+capacitance above plus the 1 fF load. A tolerance of 30% would cover the junction and wiring estimate, but
+the stage misses by a factor of almost six and the test is kept as a listed miss.
+
+We wrote out the waveforms of that run once (the test's deck with a ``wrdata`` line added). Q_N first rises
+43 mV above VDD through the gate overlap of MP8 and MN8, is back at VDD only when ``cn`` has reached
+0.72 V, and crosses half VDD when ``cn`` is at 0.97 V. MP10 is 0.84 um wide and drives the gates of MP8 and
+MN8, so ``cn`` takes 52 ps from 20 to 80%. At this load the stage therefore follows the rise of ``cn``, which
+a step-input model cannot describe.
 
 Results
 ~~~~~~~
 
-The hand figures come from ``tests/test_char_hand.py``. The characterised figures are those of ``make lib``
-on the typical corner at the smallest input slew (0.02 ns), and the slopes at the other four slews lie
-within 0.5% of them. Slopes are in ps/fF, which is kohm.
+The hand figures come from ``tests/test_char_hand.py``. The characterised slopes are those of the typical
+Liberty at the smallest input slew (0.02 ns), and the slopes at the other four slews lie within 0.3% of them.
+Slopes are in ps/fF, which is kohm. The share of the last stage comes from the test's own run described above.
 
-==============================  =====  =======  =====  ============================================
-figure                          hand   Liberty  ratio  test
-==============================  =====  =======  =====  ============================================
-cell_fall slope, 20 to 40 fF    2.191  2.209    1.008  ``test_load_slope_meets_hand[cell_fall]``
-cell_rise slope, 20 to 40 fF    2.752  2.767    1.005  ``test_load_slope_meets_hand[cell_rise]``
-fall_transition slope           2.968  2.935    0.989  ``test_load_slope_meets_hand[fall_transition]``
-rise_transition slope           3.996  4.009    1.003  ``test_load_slope_meets_hand[rise_transition]``
-Q to Q_N share of cell_fall at  5.18   25.7     4.96   ``test_intrinsic_delay_meets_hand``, listed
-1 fF (ps)                                              miss
-==============================  =====  =======  =====  ============================================
+==============================  =====  =============  =====  ============================================
+figure                          hand   characterised  ratio  test
+==============================  =====  =============  =====  ============================================
+cell_fall slope, 20 to 40 fF    2.191  2.215          1.011  ``test_load_slope_meets_hand[cell_fall]``
+cell_rise slope, 20 to 40 fF    2.752  2.772          1.007  ``test_load_slope_meets_hand[cell_rise]``
+fall_transition slope           2.968  2.917          0.983  ``test_load_slope_meets_hand[fall_transition]``
+rise_transition slope           3.996  3.998          1.001  ``test_load_slope_meets_hand[rise_transition]``
+cn to Q_N share of cell_fall    5.29   30.45          5.76   ``test_intrinsic_delay_meets_hand``, listed
+at 1 fF (ps)                                                 miss
+==============================  =====  =============  =====  ============================================
 
-Against the hand figure of the other edge the same tables give ratios of 0.803 (cell_fall), 1.263
-(cell_rise), 0.734 (fall_transition) and 1.351 (rise_transition), all outside 10%
+Against the hand figure of the other edge the same tables give ratios of 0.805 (cell_fall), 1.265
+(cell_rise), 0.730 (fall_transition) and 1.347 (rise_transition), all outside 10%
 (``test_load_slope_of_other_edge_misses``).

@@ -128,9 +128,9 @@ the chain bench drives lo_tspc_div2_1, whose Q and Q_N each clock another divide
      - 3.0 GHz
      - 5 GHz typ missed, 3 GHz slow met
    * - chain: highest rate at which the loaded divider divides with full swing
-     - 3.5 GHz
-     - 2.5 GHz
-     - 5 and 3 GHz, missed
+     - 4.5 GHz
+     - 3.0 GHz
+     - 5 GHz typ missed, 3 GHz slow met
    * - supply current with static inputs (both states)
      - 808 uA
      - 452 uA
@@ -177,8 +177,8 @@ at slow, still over the 250 ps, and the layout does not yet draw MN71 with more 
 
 What the rows need is a second stage whose centre does not depend on a current ratio, or one stage fewer with
 the duty restored some other way; the attempts on the schematic that dropped the ya/yb stage gained 35 to 60 ps
-but lost the duty at 5 GHz (62%), because a single mirror path has one slow edge. Until then the rate, delay and
-chain rows stand in signoff/pending with the figures above.
+but lost the duty at 5 GHz (62%), because a single mirror path has one slow edge. Until then the rate and chain
+rows at typ and the delay row stand in signoff/pending with the figures above.
 
 The chain's clock has the converter's own duty; unlike the toggle bench, the bench does not skew the source to 45
 and 55%.
@@ -201,6 +201,10 @@ the recorded DC and charge logs of today's circuit, whose figures (8.5 mV, 200.8
 
 Today's circuit on the harness gives 236 / 329 ps, 4.0 / 2.5 GHz and 26.7 fF without the pin wiring, as a trial
 outside the project had found (26.9 fF), so the harness and the extracted netlist agree.
+
+Both rounds below ran with lo_tspc_div2_1 as extracted before its ``cn`` and ``y`` inverters (commit 94daeab),
+whose clock pin and toggle loop differ from the divider's now, and were not repeated. Their chain rates compare the
+candidates with one another, not with the chain row, which the table above gives for the divider as drawn now.
 
 .. list-table:: Round 1 (``python3 benches/sizing/cml2cmos_compare.py today topo_a topo_a_fast b_pair3k``, typ / slow)
    :header-rows: 1

@@ -22,23 +22,22 @@ in the order the issues are taken.
      - ``preset`` bench and row ``preset_leakage`` (slow, hot) in signoff/localclockcells.toml, and rows
        ``preset_SET`` of every parameter set in signoff/pcells.toml; rows ``preset_leakage_mtspc`` and
        ``preset_leakage_div2`` for the other two cells (lo_tspc_div2_1 has its own deck, PRE_B low at both
-       CLK levels with D = 1 inside). The typical Liberty lists the leakage state ``CLK&D&!PRE_B`` (233 pW for
-       lo_tspc_dfsbp_1, 251 pW for lo_mtspc_dfsbp_1), and signoff's ``arcs`` compares it with ngspice
+       CLK levels with D = 1 inside). The typical Liberty lists the leakage state ``CLK&D&!PRE_B`` (341 pW for
+       lo_tspc_dfsbp_1, 309 pW for lo_mtspc_dfsbp_1), and signoff's ``arcs`` compares it with ngspice
        ("Characterisation"); the slow and hot Liberty list it too. signoff's own ``logic`` sequence releases
        PRE_B at CLK high with D = 1 (the step from CLK=1 D=1 PRE_B=0 to CLK=1 D=1 PRE_B=1) at typ, slow and hot
        for both flip-flops, and at CLK high for the divider, as its bench.v files in
-       build/signoff/localclockcells/models show, so no ``vectors`` were set; ``logic`` passes 37 of 37 in
+       build/signoff/localclockcells/models show, so no ``vectors`` were set; ``logic`` passes 43 of 43 in
        the library run. The faults ``preset_drain_cut`` and ``preset_source_cut`` are caught by those
        preset vectors.
    * - R2
      - A counter clocked near fmin loses state in its slowest bits.
      - Lowest counter input frequency is 64 times the largest hot fmin; fmin bound 20 MHz.
-     - Bench ``fmin`` at hot and rows ``*_fmin``: 9.1, 7.1 and 1.8 MHz for lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1
-       and lo_tspc_div2_1 ("Toggle rate, node b and fmin"), so the rule gives 583 MHz. ``make gray7-hot`` runs
-       the counter from its CML ports at hot on the extracted cells with the routed wiring through 130 steps
-       ("The Gray counter", section Runs at hot): it passes at 700 MHz, the stated low end. At 600 MHz the codes
-       are right but b6's own output sags to 73% of vdd, because fmin.sp stretches one phase at a time; that
-       run is the listed miss ``tests/test_gray7_run.py::test_hot_at_64_times_fmin``.
+     - Bench ``fmin`` at hot and rows ``*_fmin``: 10.6, 6.9 and 1.6 MHz for lo_tspc_dfsbp_1, lo_mtspc_dfsbp_1
+       and lo_tspc_div2_1 ("Toggle rate, node b and fmin"), so the rule gives 678 MHz, which the counter
+       states as 680 MHz. ``make gray7-hot`` runs the counter from its CML ports at hot on the extracted cells
+       with the routed wiring through 130 steps ("The Gray counter", section Runs at hot): it passes at 680 MHz,
+       the stated low end, and ``tests/test_gray7_run.py::test_hot_below_64_times_fmin`` passes it at 600 MHz.
    * - R3
      - Parameters checked one by one let a finger fall under 0.30 um or off the 5 nm grid.
      - Joint check of w/ng, error naming both parameters; corner sets in params.toml.
@@ -71,8 +70,9 @@ in the order the issues are taken.
    * - R8
      - Characterisation with the kit's grids costs more than CI has.
      - 5x5 and 3x3 tables, bracketed bisection, one ngspice process per table.
-     - ``char/`` as "Characterisation" describes it. ``make lib`` on the three central cells at typ, slow and
-       hot took 53.4 CPU-minutes (section Cost of "Characterisation", which also gives the 2-core run).
+     - ``char/`` as "Characterisation" describes it. The runs that wrote ``lib/`` took 57.3 CPU-minutes for
+       the three central cells at typ, slow and hot and 59.5 with the converter, on a shared machine (section
+       Cost of "Characterisation", which also gives the 2-core run).
    * - R9
      - The characteriser item is too large for one session.
      - Split into one cell at one corner, then all.
@@ -82,20 +82,22 @@ in the order the issues are taken.
    * - R10
      - The dividers do not toggle at 5 GHz loaded.
      - Size both cores for 1.5 fF per node with divider loads.
-     - The schematic toggle runs of "Sizing of the dividers" (lo_tspc_div2_1: 6.00 GHz typ, 3.75 GHz slow,
-       run div2_drawn), and bench ``toggle`` on the extracted netlist with rows ``tspc_div2_1_fmax_typ`` and
-       ``_slow`` (5.0 and 3.3 GHz, both met; "Toggle rate, node b and fmin"). Open: lo_mtspc_div2_2 (issue 19).
+     - The schematic toggle runs of "Sizing of the dividers" (lo_tspc_div2_1 with its earlier output stage:
+       6.00 GHz typ, 3.75 GHz slow, run div2_drawn), and bench ``toggle`` on the extracted netlist with rows
+       ``tspc_div2_1_fmax_typ`` and ``_slow`` (6.3 and 4.0 GHz, both met; "Toggle rate, node b and fmin").
+       Open: lo_mtspc_div2_2 (issue 19).
    * - R11
      - A 40% converter duty breaks the loaded divider.
      - Duty held to 45 to 55%; chain bench.
      - Benches ``cml2cmos_ac`` (duty inside 45 to 55% at every grid point counted) and ``chain``. After
-       extraction the converter misses both rates (doc/cml2cmos.rst), so the rows stand in signoff/pending.
+       extraction the converter misses both rates at typ and meets both at slow (doc/cml2cmos.rst), so the two
+       typical rows stand in signoff/pending.
        Bench ``toggle`` takes the lowest rate over 45, 50 and 55% duty
        (``tests/test_toggle_rate.py::test_lowest_duty_is_picked``).
    * - R12
      - Same-named subcells collapse when ORFS merges cell GDS.
      - Flat cell GDS, or subcells prefixed by the cell's name.
-     - tests/test_gds.py (no shared subcell names); signoff's ``routed`` on the Gray counter (LVS of 733
+     - tests/test_gds.py (no shared subcell names); signoff's ``routed`` on the Gray counter (LVS of 765
        devices, DRC clean), and tests/test_gray7.py::test_merged_gds_holds_each_cell_once_as_drawn, which
        compares each of our cells in the merged GDS with its own GDS layer by layer.
    * - R13
@@ -120,8 +122,9 @@ shortest run that would show it.
    * - S1
      - The plan put the floating stage-3 node on the Q_N pin. With CLK low and ``b`` precharged nothing drives
        it, so coupling from a routed neighbour moves it and it stays moved.
-     - Held. Fixed: the stage-3 node is the internal net ``c``, Q is not ``c`` and Q_N is not Q, so both pins are
-       driven in both clock phases. The change was then reviewed as C1 to C3 below.
+     - Held. Fixed: the stage-3 node is the internal net ``c``, and Q and Q_N are driven from it through
+       inverters (Q_N through ``cn``, row F3), so both pins are driven in both clock phases. The change was then
+       reviewed as C1 to C3 below.
      - The coupling run of the sizing record (5 fF to a rising neighbour, old and new netlist).
    * - S2
      - At each rising CLK edge with D low, the stage-3 pull-down conducts until ``b`` has discharged, so Q can
@@ -144,7 +147,7 @@ shortest run that would show it.
        row, outside the 5 MHz aim. The fmin bench stretches each phase for both stored values, with D steady and
        with D changed after the edge, and reports the highest frequency.
      - Bench ``fmin``: the worst case of both flip-flops is the one found here (stored 1, CLK high, D changed;
-       54.9 ns for lo_tspc_dfsbp_1, 9.1 MHz). ``tests/test_fmin.py`` picks the worst whichever case comes
+       47.2 ns for lo_tspc_dfsbp_1, 10.6 MHz). ``tests/test_fmin.py`` picks the worst whichever case comes
        first.
    * - S5
      - A built-in offset in lo_cml2cmos_1 pushes the duty outside 45 to 55% on mismatched parts.
@@ -173,8 +176,8 @@ runs on the schematic and on the netlist of ``signoff extract``.
        node). The buffers are not the cause: the plan's netlist fails at 3 GHz typ too.
      - Size the divider core for R10 before lo_tspc_div2_1 is drawn, with room for wider stage-2 and stage-3
        devices.
-     - lo_tspc_div2_1 was sized for it with D from ``c`` (review C4 below). Bench ``toggle`` gives it 5.0 GHz
-       at typ and 3.3 GHz at slow after extraction, with no margin at typ.
+     - lo_tspc_div2_1 was sized for it with D from ``c`` (review C4 below). Bench ``toggle`` gives it 6.3 GHz
+       at typ and 4.0 GHz at slow after extraction, 26% and 33% above the rows.
    * - C2
      - MP5 and MP6 share their drain contact column, so the planned fault "preset contact cut" would remove the
        whole stage-3 pull-up and fail every logic vector, not the preset ones.
@@ -185,8 +188,8 @@ runs on the schematic and on the netlist of ``signoff extract``.
      - Q is now one inverter after ``c`` and Q_N two, so the specify delays of the first model were half the
        extracted ones.
      - Specify delays taken from the ``delays`` bench on the extracted netlist until Liberty exists.
-     - Bench ``delays`` (typ: CLK to Q 125/134 ps rise/fall, CLK to Q_N 175/170 ps; slow: 201/215 and
-       283/277 ps, at the default set). The specify blocks of lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1 are now
+     - Bench ``delays`` (typ: CLK to Q 122/125 ps rise/fall, CLK to Q_N 159/155 ps; slow: 195/199 and
+       255/249 ps, at the default set). The specify blocks of lo_tspc_dfsbp_1 and lo_mtspc_dfsbp_1 are now
        written by ``char/specify.py`` from the typical Liberty, and signoff's ``liberty`` check holds them to
        its tables (item ``specify``); tests/test_specify.py holds the committed models to the generator.
 
@@ -219,11 +222,12 @@ build/review_c4 of the working copy and were not committed; the table gives thei
      - Put MP1 (CLK) next to ``a`` and MP2 (D) at VDD. In the review's runs ``c`` then stays at 0.01 V and the
        state holds through 400 ns phases, with the rate unchanged or better.
      - Not drawn. The fmin bench at hot does not show it on the drawn divider: stored 1 with CLK held high
-       keeps its state for the whole 20 us bracket (``c`` peaks at 0.41 V, Q at 1.287 V against 1.188 V). The
-       flip-flops lose a stored 1 after 54.9 and 70.8 ns with CLK high and D changed, through ``a``; whether the
-       swap lengthens that was not measured. The constraint searches of ``char/`` judge a
-       stored value 2.5 ns after the edge with CLK held high, so the Liberty setup and hold include the decay
-       (at hot the falling hold of lo_tspc_dfsbp_1 at 20 ps CLK and 100 ps D slew went from -29.4 to -22.8 ps).
+       keeps its state for the whole 20 us bracket (Q at 1.266 V against 1.188 V, and ``c`` peaks at 0.41 V
+       in a run of that case alone). The flip-flops lose a stored 1 after 47.2 and 72.2 ns with CLK high and D
+       changed, through ``a``. Whether the swap lengthens that was not measured. The constraint searches of
+       ``char/`` judge a stored value 2.5 ns after the edge with CLK held high, so the Liberty setup and hold
+       include the decay (at hot the falling hold of lo_tspc_dfsbp_1 at 20 ps CLK and 100 ps D slew is
+       -19.1 ps, where a judgement at 1.1 ns would give about -25 ps).
    * - C4c
      - A 600 ps CLK ramp at hot breaks the divider, since ``c`` falls while MP1 still conducts.
      - The C4b swap clears it; otherwise a CLK max_transition in Liberty.
@@ -242,9 +246,9 @@ build/review_c4 of the working copy and were not committed; the table gives thei
    * - C4e
      - At its passing rates ``c`` swings only 0.15 to 0.95 V; the output inverters restore Q.
      - Report the swing of ``c`` with the rate.
-     - ``reports/toggle.md`` gives it for each cell at its rate (lo_tspc_div2_1: 0.07 to 1.10 V at 5.0 GHz
-       typ). One step above, ``c`` stays near 0.35 V in every other cycle and Q dips under 90%, which is
-       where the divider stops at typ.
+     - ``reports/toggle.md`` gives it for each cell at its rate (lo_tspc_div2_1: 0.04 to 1.11 V at 6.3 GHz
+       typ). One step above, at 6.4 GHz and 55% duty, ``c`` still swings 0.01 to 1.12 V, but Q_N peaks at
+       0.96 to 1.08 V in every other cycle, under 90% of VDD, which is where the divider stops at typ.
    * - C4f
      - With a stopped clock at hot ``c`` drifts and drives stage 1, so the supply current rises to 3.4 uA
        after 100 ns (0.49 uA with D from Q_N).
@@ -252,8 +256,8 @@ build/review_c4 of the working copy and were not committed; the table gives thei
      - Open: the datasheets.
    * - C4g
      - PRE_B to Q is 7 to 20 ps slower with CLK low.
-     - MP6 may be widened if the preset time matters.
-     - Bench ``delays_div2``: PRE_B to Q 179 ps at typ extracted.
+     - MP6 may be widened if the preset time matters. It is 0.6 um in the drawn divider.
+     - Bench ``delays_div2``: PRE_B to Q 202 ps at typ extracted.
    * - C4h to C4m
      - Cleared: the race at the rising edge (``b`` is at 10% 67 to 106 ps before ``a`` crosses half), extra
        load on the pins, preset assert and release at each CLK level, power-up, lower grid points and 100 ps
@@ -261,11 +265,12 @@ build/review_c4 of the working copy and were not committed; the table gives thei
      - None.
      - The review's runs.
 
-Repairs of the first cell's views
----------------------------------
+Repairs
+-------
 
-Two faults of what had landed with lo_tspc_dfsbp_1 were found by use rather than by review: one in a trial
-block routed by ORFS, one by installing the package as a new user would.
+Faults found after the reviews are repaired here. F1 and F2 were found by use in what had landed with
+lo_tspc_dfsbp_1, one in a trial block routed by ORFS and one by installing the package as a new user would. F3
+lay in the output stage of both flip-flops and the divider.
 
 .. list-table:: Repairs
    :header-rows: 1
@@ -294,3 +299,7 @@ block routed by ORFS, one by installing the package as a new user would.
      - tests/test_wheel.py: builds the wheel offline, installs it into a new virtual environment and places
        every cell at its default and one other set; the same test applied with
        tests/faults/old_package_layout.patch fails.
+   * - F3
+     - Q_N's inverter took its gate from Q, so loading Q made CLK to Q_N up to twice its Liberty delay.
+     - Q_N is buffered from ``c`` through ``cn``, and the divider's Q through ``cn`` and ``y``.
+     - tests/test_other_output_load.py

@@ -76,11 +76,10 @@ While PRE_B is low every cell holds Q low, so the counter reads 0000000. PRE_B s
 converter's output is low (INP below INN), as the recovery and removal arcs of the Liberty ask. The counter
 steps at every rising edge of INP - INN.
 
-The cells are dynamic, so the counter has a lowest input frequency as well as a highest. The last stages
-(g5 and b6) are clocked at 1/64 of the input, so the plan takes the lowest input frequency as 64 times the
-largest hot fmin of the counter's cells (review R2). With 9.109 MHz for lo_tspc_dfsbp_1 that is 583 MHz.
-A run of the counter itself at hot shows that this is not enough (below), so the stated range starts at
-700 MHz.
+The cells are dynamic, so the counter has a lowest input frequency as well as a highest. The last stages (g5 and
+b6) are clocked at 1/64 of the input, so the plan takes the lowest input frequency as 64 times the largest hot
+fmin of the counter's cells (review R2). With 10.59 MHz for lo_tspc_dfsbp_1 that is 678 MHz, and the stated range
+starts at 680 MHz, where a run of the counter itself at hot passes (below).
 
 .. list-table:: Input frequency range
    :header-rows: 1
@@ -90,17 +89,17 @@ A run of the counter itself at hot shows that this is not enough (below), so the
      - value
      - source
    * - lowest, hot
-     - 700 MHz
+     - 680 MHz
      - ``make gray7-hot``: every code right and every ripple and toggle output within 10% of a rail
    * - highest, typ
-     - 3.5 GHz
+     - 4.5 GHz
      - the ``chain`` bench (lo_cml2cmos_1 clocking a loaded lo_tspc_div2_1), doc/cml2cmos.rst
    * - highest, slow
-     - 2.5 GHz
+     - 3.0 GHz
      - the same bench at slow
 
 The counter is asynchronous, so a new code settles bit by bit along the ripple. The hot run reads each code
-5% of a period before the next rising input edge, and the last bit settles about 1.1 ns after the edge at
+5% of a period before the next rising input edge, and the last bit settles about 1.2 ns after the edge at
 hot. A reader that samples G in step with the input clock must allow for that delay.
 
 Layout
@@ -124,7 +123,7 @@ Internal nets must not share a port's name in other case. SPICE folds case, so a
 ``G[0]`` joined the buffer's input and output in the LVS netlist in a first run. The ripple nets are called
 ``ripple`` and ``ripple_n`` (``bit`` is a SystemVerilog keyword) and the toggle outputs ``tog`` and ``tog_n``.
 
-.. list-table:: The routed block (``make gray7``, the run of this issue)
+.. list-table:: The routed block (``make gray7``, and ``routed`` in ``signoff run signoff/localclockcells.toml``)
    :header-rows: 1
    :widths: 40 60
 
@@ -133,21 +132,21 @@ Internal nets must not share a port's name in other case. SPICE folds case, so a
    * - die, core
      - 100 x 100 um, 59.52 x 56.70 um (15 CoreSite rows)
    * - instances
-     - 21 (14 of ours, 7 kit buffers), and 236 kit fill and decap cells
+     - 21 (14 of ours, 7 kit buffers), and 242 kit fill and decap cells
    * - cell area, utilisation
-     - 693 um2, 21% of the core
+     - 742 um2, 22% of the core
    * - wire length
-     - 601 um, on Metal2 to Metal4
+     - 590 um, on Metal2 to Metal4
    * - detailed router
-     - 11 violations after the first pass, 0 at the end
+     - 7 violations after the first pass, 0 at the end
    * - flow time
-     - 93 s by the flow's own stage log, about 2 minutes of wall time on 8 cores
+     - 100 s by the flow's own stage log, 2 min 40 s of wall time on 8 cores that other runs shared
    * - signoff ``routed``
-     - LVS 733 devices match, KLayout DRC clean
+     - LVS 765 devices match, KLayout DRC clean
 
 The core is larger than the cells need because the kit's power grid needs room for its TopMetal1 straps. A
 core under about 54 um wide stops the flow (PDN-0185). Kit fill cells and buffers abut our cells on both sides
-in the rows, and several of our cells abut one another (for example g3 and b3).
+in the rows, and some of our cells abut one another (b2 and g3, g2 and b3).
 
 Checks
 ------
@@ -172,10 +171,10 @@ Checks
      - the testbench passes on ``gray7.v`` and fails on each of five planted netlist faults
        (``tests/faults/gray7_*.patch``), on a missing or garbled netlist and on a missing kit
    * - ``make gray7-hot``
-     - the counter at hot from its CML ports at 700 MHz (``demo/gray7/hot_run.py``), on the extracted cell
+     - the counter at hot from its CML ports at 680 MHz (``demo/gray7/hot_run.py``), on the extracted cell
        netlists with each net's wiring from the routed SPEF as one capacitor
    * - tests/test_gray7_run.py
-     - the same run at 600 MHz, a listed miss (below)
+     - the same run at 600 MHz, under the stated low end (below)
    * - tests/test_gray7_hot.py
      - the hot run's judge and SPEF reader on synthetic codes and a small SPEF of our own
 
@@ -190,45 +189,29 @@ period before a rising input edge, every G must lie within 10% of a rail, and so
 output inside the block (the band of the fmin bench). The code after preset must be 0000000, and each step
 must go to the next Gray code, through all 128 codes.
 
-.. list-table:: The counter at hot (``python3 demo/gray7/hot_run.py --mhz F``, this issue)
+.. list-table:: The counter at hot (``python3 demo/gray7/hot_run.py --corner hot --mhz F``)
    :header-rows: 1
    :widths: 12 40 48
 
    * - input
      - codes on G
      - inner outputs at the samples
-   * - 300 MHz
-     - wrong from step 51: g5 flips during its 107 ns high clock phase
-     - not judged
-   * - 450 MHz
-     - wrong from step 73: g5 (lo_mtspc_dfsbp_1) loses a stored 1, 21 ns into its low clock phase
-       (64 x 7.065 MHz is 452 MHz)
-     - not judged
-   * - 500 MHz
-     - right
-     - b6's output down to 1.12 V, 15% of vdd off its rail (printed, not judged)
-   * - 550 MHz
-     - right
-     - g5's output down to 1.180 V, 10.6% off (printed, not judged)
    * - 600 MHz
      - right
-     - b6's output down to 0.96 V at step 127, 27% off: fails
-   * - 700 MHz
+     - within 0.2% of a rail: passes
+   * - 680 MHz
      - right
-     - within 2.7% of a rail: passes
-   * - 800 MHz
+     - within 0.4% of a rail: passes
+   * - 700 MHz
      - right
      - within 0.6% of a rail: passes
 
-The runs below 600 MHz were made before the inner outputs were judged, and printed them only. A run takes
-about 2.5 CPU-minutes.
+No run below 600 MHz or above 700 MHz was made on the cells as drawn now. A run takes 2.4 to 3.1 CPU-minutes.
 
-At 600 MHz b6 is clocked with phases of 53 ns. During the high phase its node ``b`` leaks from 1.0 to 0.71 V and
-pulls the stage-3 node ``c`` down to about 0.4 V, and in the following low phase ``c`` floats near 0.6 V. The
-fmin bench stretches one phase at a time and finds 278 ns for the divider, so it does not see a long high phase
-followed by a long low phase. The run at 600 MHz therefore stays in as a listed miss
-(``tests/test_gray7_run.py::test_hot_at_64_times_fmin``, strict xfail, and its row in ``signoff/pending``), and
-the stated range starts at the 700 MHz that the run shows.
+At 600 MHz, under the 680 MHz of the rule, b6 and g5 are clocked with phases of 53 ns, one long high phase
+followed by one long low phase. The fmin bench stretches one phase at a time (312 ns for the divider), so it does
+not cover that case, and the run at 600 MHz (``tests/test_gray7_run.py::test_hot_below_64_times_fmin``) holds the
+counter to it.
 
 What the checks leave out
 -------------------------

@@ -45,10 +45,18 @@ with both outputs buffered (second review, case 1).
      - ``b``, CLK
      - ``c``, VSS
      - stage 3 pull-down, on only while CLK is high
-   * - MP7/MN7, MP8/MN8
-     - ``c``, Q
-     - Q, Q_N
-     - output inverters: Q is not ``c``, Q_N is not Q
+   * - MP7/MN7
+     - ``c``
+     - Q
+     - Q inverter: Q is not ``c``
+   * - MP10/MN10
+     - ``c``
+     - ``cn``
+     - drives ``cn`` from ``c``, so a load on Q stays off the Q_N path
+   * - MP8/MN8
+     - ``cn``
+     - Q_N
+     - Q_N inverter: Q_N is not ``cn``
 
 In normal operation ``a`` follows not D while CLK is low and ``b`` is precharged. At the rising edge ``b``
 becomes not ``a`` (that is, D) and ``c`` becomes not ``b``, so Q takes D. While CLK is low ``c`` keeps its charge,

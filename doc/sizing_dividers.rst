@@ -33,12 +33,12 @@ From the project root, with ``PDK_ROOT`` set::
 Where the loop is
 -----------------
 
-In the first draft the divider's D came from the Q_N pin, as the plan has it. The loop from a rising edge
-then runs through c, both output inverters and stage 1 (CLK, c, Q, Q_N, ``a``), about 200 ps at typ, and
-it carries the load on Q_N. With the flip-flop's widths that draft divided up to 3.5 GHz at typ and 2.0 GHz
-at slow (run toggle_base_tspc). An exploratory search over ten width groups, scored at typ and 45% duty
-only, found no draft with D from Q_N above 4.9 GHz (run search_tspc; the search script was scratch and is
-not kept).
+In the first draft the divider's D came from the Q_N pin, as the plan has it. The loop from a rising edge then
+runs through c, both output inverters and stage 1 (CLK, c, Q, Q_N, ``a``), about 200 ps at typ, and it carries
+the load on Q_N. With the widths of the flip-flop's first sizing (0.40 and 0.60 um) that draft divided up to
+3.5 GHz at typ and 2.0 GHz at slow (run toggle_base_tspc). An exploratory search over ten width groups, scored
+at typ and 45% duty only, found no draft with D from Q_N above 4.9 GHz (run search_tspc; the search script was
+scratch and is not kept).
 
 We take D from ``c`` instead, the stage-3 node that Q_N buffers. It carries the same logic value, and the
 loop shrinks to CLK, ``c`` and ``a``, so the rate no longer depends on what the user hangs on Q_N. The
@@ -57,17 +57,26 @@ device                        gate                        fingers  width per fin
 ============================  ==========================  =======  ============================
 MP1A, MP1B with MP2A, MP2B    CLK, ``c`` (stage 1)        2 x 2    0.84 (``w_p``)
 MN1, MN2                      PRE_B, ``c``                1 each   0.52 (``w_n``)
-MP3, MP6                      PRE_B (preset pull-ups)     1 each   0.30
+MP3                           PRE_B (preset of ``a``)     1        0.30
+MP6                           PRE_B (preset of ``c``)     1        0.60
 MP4                           CLK (precharge of ``b``)    1        0.84 (``w_p``)
 MN3A, MN3B with MN4A, MN4B    ``a``, CLK (stage 2)        2 x 2    0.52 (``w_n``)
 MP5                           ``b``                       2        0.60
 MN5A, MN5B with MN6A, MN6B    ``b``, CLK (stage 3)        2 x 2    0.40
-MP7, MN7                      ``c`` (Q inverter)          2        0.84, 0.74
-MP8, MN8                      Q (Q_N inverter)            2        0.84, 0.52
+MP10, MN10                    ``c`` (``cn`` inverter)     1        0.84, 0.52
+MP8, MN8                      ``cn`` (Q_N inverter)       2        0.84, 0.52
+MP11, MN11                    ``cn`` (``y`` inverter)     1        0.84, 0.52
+MP7, MN7                      ``y`` (Q inverter)          2        0.84, 0.74
 ============================  ==========================  =======  ============================
 
 The fingers of a series stack are drawn as two stacks with their own middle nets (suffix A and B in the
-CDL), because LVS merges parallel devices but not series ones. Run div2_drawn, on the committed CDL:
+CDL), because LVS merges parallel devices but not series ones. ``c`` drives only stage 1 and the ``cn``
+inverter, and each output has its own inverter after ``cn`` (Q_N directly, Q through ``y``), so neither
+output's load reaches ``c`` or the other output.
+
+Run div2_drawn was made with an earlier output stage, in which ``c`` drove the Q inverter, Q drove the Q_N
+inverter and MP6 was 0.30 um. It has not been repeated with the buffers above, which leave ``c`` a lighter
+load:
 
 =====  ==========  ==========  ==========  ======
        45% duty    50% duty    55% duty    rate
@@ -76,27 +85,29 @@ typ    6.25        6.50        6.00        6.00
 slow   3.75        4.00        4.00        3.75
 =====  ==========  ==========  ==========  ======
 
-Rates are in GHz. Both meet the aim, with 0 and 4% to spare, so the extracted figure is expected below
-6 GHz at typ. The locked rows ask for 5.0 and 3.0 GHz extracted. A search point with MP4 at two fingers of
-0.5 um gave the same 6.0 GHz at typ and 3.75 GHz at slow (run v_N4slow), and one finger was kept. With
-every finger at the flip-flop's 0.4 and 0.6 um (run div2_small) the same topology gives the figures in
-``build/sizing/div2_small.txt``.
+Rates are in GHz. Both meet the aim, with 0 and 4% to spare. The locked rows ask for 5.0 and 3.0 GHz extracted,
+and the divider as drawn now gives 6.3 and 4.0 GHz after extraction (bench ``toggle``, "Toggle rate, node b and
+fmin"). A search point with MP4 at two fingers of 0.5 um gave the same 6.0 GHz at typ and 3.75 GHz at slow (run
+v_N4slow), and one finger was kept. With every finger at 0.4 and 0.6 um, the first sizing of lo_tspc_dfsbp_1 (run
+div2_small), the same topology gives the figures in ``build/sizing/div2_small.txt``.
 
 lo_mtspc_dfsbp_1
 ----------------
 
 MP9 holds ``b`` low while ``a`` is high, so in a divider ``b`` can only be precharged after ``a`` has fallen,
 which waits for the new Q_N (or ``c``). The precharge therefore sits inside the toggle loop, and the MTSPC core
-divides well below the TSPC one. A scratch copy of the MTSPC core with D from ``c`` reached 3.0 GHz at typ
-with the flip-flop's widths and MP4 and MP9 at 0.84 um, 3.5 GHz with every core finger as tall as the row
-allows (0.52 and 0.84 um), and 3.75 GHz with the divider's fingers above (runs mc_A, mc_B, mc_L1, the last
-at typ only). At slow the first failed at the grid's first point, 2.0 GHz, and the second reached 2.0 GHz. The flip-flop itself keeps its D pin and is used as a
-flip-flop, so we drew it with the tallest single fingers (``w_n`` 0.52u, ``w_p`` 0.84u for MP1 to MP6 and
-MP9, outputs as in lo_tspc_dfsbp_1). Both series PMOS of stage 2 are then 0.84 um, wider than the 0.6 um
-precharge PMOS of lo_tspc_dfsbp_1. As a divider with D wired to its own Q_N in the testbench (run
-mtspc_drawn) it divides up to 2.75 GHz at typ and fails at 2.0 GHz, the grid's first point, at slow, because
-its loop also holds both output inverters. The MTSPC divider of the plan,
-lo_mtspc_div2_2, will need its own sizing.
+divides well below the TSPC one. A scratch copy of the MTSPC core with D from ``c`` reached 3.0 GHz at typ with
+the widths of the flip-flop's first sizing and MP4 and MP9 at 0.84 um, 3.5 GHz with every core finger as tall as
+the row allows (0.52 and 0.84 um), and 3.75 GHz with the divider's fingers above (runs mc_A, mc_B, mc_L1, the
+last at typ only). At slow the first failed at the grid's first point, 2.0 GHz, and the second reached 2.0 GHz.
+The flip-flop itself keeps its D pin and is used as a flip-flop, so we drew it with the tallest single fingers
+(``w_n`` 0.52u, ``w_p`` 0.84u for MP1 to MP6, MP9 and the ``cn`` inverter MP10/MN10, outputs as in
+lo_tspc_dfsbp_1). Both series PMOS of stage 2 are then 0.84 um, the width of the single precharge PMOS of
+lo_tspc_dfsbp_1. As a divider with D wired to its own Q_N in the testbench (run mtspc_drawn, made with the
+earlier output stage in which Q drove the Q_N inverter, and not repeated) it divided up to 2.75 GHz at typ and
+failed at 2.0 GHz, the grid's first point, at slow, because its loop also holds the two inverters from ``c`` to
+Q_N. After extraction the cell as drawn now divides up to 3.3 GHz at typ and 2.1 GHz at slow ("Toggle rate, node
+b and fmin"). The MTSPC divider of the plan, lo_mtspc_div2_2, will need its own sizing.
 
 What this does not cover
 ------------------------

@@ -2,14 +2,18 @@ Sizing of lo_tspc_dfsbp_1
 =========================
 
 The core of lo_tspc_dfsbp_1 has one width for every NMOS (``w_n``, MN1 to MN6) and one for every PMOS
-(``w_p``, MP1 to MP6), all at l = 0.13 um with one finger. The output inverters keep their drive-1 size
-(MN7 and MN8 0.74 um, MP7 and MP8 1.12 um). The sweep below ran single fingers of 0.30 to 0.74 um for
-``w_n`` and 0.30 to 1.12 um for ``w_p``. The drawn rows, which keep four routing tracks between the NMOS and
-PMOS halves, hold 0.52 and 0.84 um (params.toml), so the widest points of the sweep lie outside the PCell's
-range. We sized the core on the schematic before layout and chose
+(``w_p``, MP1 to MP6), all at l = 0.13 um with one finger. The inverter MP10/MN10, which drives ``cn`` from
+``c`` for the Q_N inverter, takes the same two widths. The output inverters keep their drive-1 size (MN7 and
+MN8 0.74 um, MP7 and MP8 1.12 um). The default set is
 
-* ``w_n`` = 0.40u
-* ``w_p`` = 0.60u
+* ``w_n`` = 0.52u
+* ``w_p`` = 0.84u
+
+for the reason given in "The default set" below. The sweep that follows is the first sizing, made on the
+schematic before layout, when Q_N was driven from Q and the cell had no ``cn`` inverter. It ran single fingers
+of 0.30 to 0.74 um for ``w_n`` and 0.30 to 1.12 um for ``w_p``. The drawn rows, which keep four routing tracks
+between the NMOS and PMOS halves, hold 0.52 and 0.84 um (params.toml), so the widest points of the sweep lie
+outside the PCell's range. The sweep chose 0.40/0.60, which is now the parameter set ``mid``.
 
 Set-up
 ------
@@ -81,8 +85,8 @@ The glitch and the preset current do not pick the size. Over the whole coarse ru
 precharged at the rising edge. Speed is what the widths trade. Q falling is the slow edge at every size, since
 it waits for b to discharge through MN3 and MN4 and then for MP5 to lift c against the output inverter.
 
-Choice
-------
+First choice
+------------
 
 Chosen set and its neighbours (run fine):
 
@@ -105,9 +109,23 @@ In the Gray counter this cell is clocked by a ripple stage, so it runs at half t
 ("localclockcells architecture", Demonstrator). At the dividers' aim of 6 GHz typ and 3.6 GHz slow ("Design
 review of the first plan", R10) that is 3.0 GHz typ and 1.8 GHz slow. We want at least 15% over both, because
 layout adds capacitance. The smallest pairs that give it are 0.35/0.60 and 0.40/0.55, at 3.5 GHz typ (17%).
-We take 0.40/0.60, which reaches 3.75 GHz typ and 2.25 GHz slow (25% at both corners) for 0.05 um more on
+We took 0.40/0.60, which reaches 3.75 GHz typ and 2.25 GHz slow (25% at both corners) for 0.05 um more on
 one width, and keeps the CLK pin load at 2 (``w_n`` + ``w_p``) = 2.0 um of gate. Wider sets gain little,
 for example 0.50/0.74 gives 4.0 and 2.5 GHz.
+
+The default set
+---------------
+
+Q_N is driven from ``c`` through its own inverter (MP10/MN10 to ``cn``), so a load on Q stays off the Q_N path.
+What remains is the Miller charge of the Q inverter's gate-drain capacitance on ``c``. A loaded Q switches
+later and pulls ``c`` less, so Q_N comes earlier. The Liberty is characterised with Q unloaded, which is the
+slower case, and ``tests/test_other_output_load.py`` holds every CLK and PRE_B arc within 5% or 2 ps of it with
+the other output at 0, 12 and 40 fF. With the core at 0.40/0.60 the effect exceeded that bound, so the default
+takes the widest single fingers the rows hold, 0.52/0.84, the widths of lo_mtspc_dfsbp_1. The largest effect is
+then 4.0%, at slow with 40 fF on Q (CLK to Q_N falls from 254.2 to 244.0 ps at 0.02 ns CLK slew, in
+``build/test_other_output_load/lo_tspc_dfsbp_1/slow/clk_q_n/compare.txt``). The price is the clock load,
+2 (``w_n`` + ``w_p``) = 2.72 um of gate. The sweep did not run this set, and the rate and
+glitch figures above are those of the first sizing.
 
 Limits of the model
 -------------------
@@ -139,13 +157,13 @@ What this does not cover
 * The runs are on the schematic with an assumed 1.5 fF per node. The draft layout extracted by signoff had
   0.9 to 1.3 fF on a, b and c and almost none on the stack nodes, so the assumption is on the safe side for
   now.
-* The rate test judges Q only. Q_N follows one inverter later.
+* The rate test judges Q only. Q_N comes two inverters after ``c``, one more than Q.
 * The preset current at slow is mostly the charging of the 1.5 fF on the stack nodes during the 4 ns window,
   not leakage (0.018 uA with them, 0.004 uA without). A per-state figure can come out slightly negative,
   where p1, lifted above VDD by the clock, discharges into VDD.
 * The minimum clock frequency at hot was not run for these widths.
 * With CLK low and ``c`` high, ``c`` floats and shares its charge with n3 through MN5 once ``b`` is precharged:
   it sits at 1.02 V at typ and 0.92 V at slow in the preset state runs (``benches/sizing/preset_states.py``).
-  The output inverter still reads it as high, but it is the first margin the fmin study has to look at. Putting
-  MN6 (CLK) above MN5 would isolate ``c`` in the low phase, at the cost of the shared ``b`` gate column of the
-  layout.
+  The inverters on ``c`` still read it as high, but it is the first margin the fmin study has to look at.
+  Putting MN6 (CLK) above MN5 would isolate ``c`` in the low phase, at the cost of the shared ``b`` gate column
+  of the layout.

@@ -29,7 +29,7 @@ duty. ``benches/toggle_rate.py`` does the walk; it stops each duty at its first 
 the ``toggle`` bench of lo_tspc_div2_1, and ``make study`` runs the same script on the three library cells and
 the kit's divider in one run and writes ``reports/toggle.md``.
 
-.. list-table:: Toggle rate in GHz, and the ratio to the kit's divider (``make study``)
+.. list-table:: Toggle rate in GHz, and the ratio to the kit's divider (``make study JOBS=2``)
    :header-rows: 1
    :widths: 28 16 14 14 14 14
 
@@ -41,22 +41,22 @@ the kit's divider in one run and writes ``reports/toggle.md``.
      - slow / kit
    * - lo_tspc_div2_1
      - divider
-     - 5.0
-     - 1.79
-     - 3.3
-     - 1.94
+     - 6.3
+     - 2.25
+     - 4.0
+     - 2.35
    * - lo_tspc_dfsbp_1
      - Q_N to D
-     - 4.0
-     - 1.43
-     - 2.5
-     - 1.47
+     - 4.5
+     - 1.61
+     - 2.8
+     - 1.65
    * - lo_mtspc_dfsbp_1
      - Q_N to D
-     - 3.2
-     - 1.14
-     - 2.0
+     - 3.3
      - 1.18
+     - 2.1
+     - 1.24
    * - sg13g2_dfrbp_1 (kit)
      - Q_N to D
      - 2.8
@@ -65,29 +65,30 @@ the kit's divider in one run and writes ``reports/toggle.md``.
      - 1.00
 
 The rates at each duty are in ``reports/toggle.md``. Signoff's own run of the bench gives the same figures for
-lo_tspc_div2_1, 5.0 GHz at typ and 3.3 GHz at slow, so the rows ``tspc_div2_1_fmax_typ`` (5.0 GHz) and
-``tspc_div2_1_fmax_slow`` (3.0 GHz) are met, the first with nothing to spare. The library's aim, 8.0 and
-5.0 GHz, is missed by a wide margin.
+lo_tspc_div2_1, 6.3 GHz at typ and 4.0 GHz at slow, so the rows ``tspc_div2_1_fmax_typ`` (5.0 GHz) and
+``tspc_div2_1_fmax_slow`` (3.0 GHz) are met with 26% and 33% to spare. The library's aim, 8.0 and 5.0 GHz, is
+missed by a fifth.
 
 Where the divider stops
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-At typ the short high phase of 45% duty limits the divider. In its high phase stage 3 discharges ``c``, and at
-5.1 GHz it does not always get ``c`` down far enough: every other cycle ``c`` stays near 0.35 V, the Q inverter
-then holds Q between 1.04 and 1.15 V, and the clock edge that follows lifts ``c`` for a moment, so Q dips under
-90% of VDD just after it rose. The loading dividers still divide, but the bench counts the dip as a second
-rising edge and fails the point. At 5.0 GHz ``c`` swings from 0.07 to 1.10 V (review C4e). The pattern repeats
-every four input periods because the two loading dividers present a different CLK load in each of their
-states. Both recorded points are test cases (``tests/cases/benches/toggle_div2_typ_45_5.*``).
+The divider stops where its outputs no longer complete their swing, while ``c`` still does. At typ 55% duty gives
+the lowest rate. At 6.4 GHz ``c`` swings from 0.01 to 1.12 V, but Q_N, two inverters after ``c`` with a divider's
+clock pin as its load, peaks at only 0.96 to 1.08 V in every other cycle (every four input periods), under 90% of
+VDD, and the bench fails the point. At slow 45% duty gives the lowest rate. At 4.1 GHz ``c`` swings from 0.04 to
+0.95 V, Q_N peaks at 0.93 to 0.96 V in every cycle and Q falls no lower than 0.12 V. At the rates themselves ``c``
+swings from 0.04 to 1.11 V at typ and from 0.03 to 0.96 V at slow (review C4e). These figures are read from the
+waves of ``make study`` in ``build/study/toggle/``. The recorded points of the test cases
+(``tests/cases/benches/toggle_div2_typ_45_5.*``) are from the divider as drawn at commit 94daeab, in which ``c``
+drove the Q inverter.
 
-At 50% duty the divider fails at 5.3 GHz, while single runs at 6.4 and 6.5 GHz pass. The grid rule keeps the
-first failure, so the figure never credits a rate above a failing one.
-
-The schematic sizing of ``doc/sizing_dividers.rst`` put 1.5 fF on every internal node and found 6.25, 6.50 and
-6.00 GHz at typ for 45, 50 and 55% duty. After extraction 45% is the worst duty and the figure is 17% lower.
-To check the bench itself against a second simulation, we ran it on the sizing script's own schematic netlist
-(``benches/sizing/toggle.py --cell lo_tspc_div2_1 --corners typ`` writes it, then ``benches/toggle_rate.py
-study --cells lo_tspc_div2_1 --netlist`` on that file). The two scripts share no deck or judging code:
+The schematic sizing of "Sizing of the dividers" (run div2_drawn) put 1.5 fF on every internal node and found
+6.25, 6.50 and 6.00 GHz at typ for 45, 50 and 55% duty. To check the bench itself against a second simulation, we
+ran it on the sizing script's own schematic netlist
+(``benches/sizing/toggle.py --cell lo_tspc_div2_1 --corners typ`` writes it, then
+``benches/toggle_rate.py study --cells lo_tspc_div2_1 --netlist`` on that file). The two scripts share no deck or
+judging code. Both were run on the earlier output stage, in which ``c`` drove the Q inverter and Q the Q_N
+inverter, and were not repeated:
 
 .. list-table:: Schematic lo_tspc_div2_1 at typ, 1.5 fF on every node, in GHz
    :header-rows: 1
@@ -115,7 +116,7 @@ duty taken the wrong way round nor a wrong period would have gone unseen.
 TSPC against MTSPC in toggle mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-As dividers, lo_mtspc_dfsbp_1 toggles 20% slower than lo_tspc_dfsbp_1 at both corners. With D from Q_N the
+As dividers, lo_mtspc_dfsbp_1 toggles a quarter slower than lo_tspc_dfsbp_1 at both corners. With D from Q_N the
 extra PMOS MP9 only lets ``b`` precharge after ``a`` has fallen, and ``a`` waits for the new Q_N, so the precharge
 sits in the toggle loop. The reference paper reports the opposite order in 180 nm (4 GHz for MTSPC and 2 GHz for
 TSPC in toggle mode, in the section on the proposed flip-flop); its figures are context only and were not
@@ -145,24 +146,24 @@ and dumps it to ground, so the clock current is the fed part only.
    * - lo_tspc_dfsbp_1
      - typ
      - 200
-     - 5.36
-     - 5.69
-     - 13.3
+     - 6.68
+     - 6.97
+     - 16.4
    * - lo_mtspc_dfsbp_1
      - typ
      - 0
      - 0.00
-     - 6.07
+     - 6.06
      - 7.3
 
 The counts meet the hand figures exactly: two transitions a cycle for TSPC and none for MTSPC
-(``tests/test_node_b.py::test_hand_count``). The rows ``node_b_tspc`` (at least 150) and ``node_b_mtspc`` (at
-most 2) are reported, not gated. TSPC pays for the moving ``b`` with 5.4 uA from its own supply, which MTSPC
-saves entirely; its supply current is leakage under the simulator's resolution, about 0.01 uA. The clock
-current checks against the Liberty: the CLK pin capacitance times 1.2 V times 1 GHz gives 4.9 uA for TSPC and
-5.4 uA for MTSPC, 14% and 11% under the bench (``test_clock_current_against_the_pin_capacitance`` allows
-0.75 to 1.35 times the hand figure). At 1 GHz with D low, MTSPC therefore draws 55% of TSPC's power.
-The reference paper's 21.83 uW for its MTSPC flip-flop at 1 GHz in 180 nm and 1.8 V is context only.
+(``tests/test_node_b.py::test_hand_count``). The rows ``node_b_tspc`` (at least 150) and ``node_b_mtspc`` (at most
+2) are reported, not gated. TSPC pays for the moving ``b`` with 6.7 uA from its own supply, which MTSPC saves
+entirely. MTSPC's supply current is leakage, 0.003 uA. The clock current checks against the Liberty: the CLK pin
+capacitance times 1.2 V times 1 GHz gives 5.8 uA for TSPC and 5.4 uA for MTSPC, 16% and 11% under the bench
+(``test_clock_current_against_the_pin_capacitance`` allows 0.75 to 1.35 times the hand figure). At 1 GHz with D
+low, MTSPC therefore draws 44% of TSPC's power. The reference paper's 21.83 uW for its MTSPC flip-flop at 1 GHz in
+180 nm and 1.8 V is context only.
 
 Lowest clock frequency at hot
 -----------------------------
@@ -194,43 +195,46 @@ bisection path and the deck's own verdicts, and takes the worst case of each cel
      - row (MHz)
    * - lo_tspc_dfsbp_1
      - stored 1, CLK high, D changed
-     - 54.9
-     - 9.1
+     - 47.2
+     - 10.6
      - at most 20, aim 5
    * - lo_mtspc_dfsbp_1
      - stored 1, CLK high, D changed
-     - 70.8
-     - 7.1
+     - 72.2
+     - 6.9
      - at most 20
    * - lo_tspc_div2_1
      - stored 1, CLK low
-     - 278.3
-     - 1.8
+     - 312.2
+     - 1.6
      - at most 20
 
-All three rows are met; lo_tspc_dfsbp_1 misses the library's aim of 5 MHz. The flip-flops fail the same way:
-with CLK high and D fallen, ``a`` floats low behind the open stage-1 PMOS and leaks up until MN3 discharges
-``b``, which the high clock no longer precharges, so ``c`` rises and Q falls. That is the case the review added
-(S4, 53.5 ns in its own run against 54.9 ns here), and MP9 slows it a little in MTSPC. The divider has no D to
-change. Its weakest case is ``c`` floating low through a long low phase while the off stage-3 PMOS leak it up,
-and it holds five times longer than the flip-flops.
+All three rows are met, and lo_tspc_dfsbp_1 misses the library's aim of 5 MHz. The flip-flops fail the same way:
+with CLK high and D fallen, ``a`` floats low behind the open stage-1 PMOS and leaks up until MN3 discharges ``b``,
+which the high clock no longer precharges, so ``c`` rises and Q falls. That is the case the review added (S4,
+whose own run on the cell as drawn then gave 53.5 ns). MP9 slows it in MTSPC, which holds half as long again. The
+divider has no D to change. Its weakest case is ``c`` floating low through a long low phase while the off stage-3
+PMOS leak it up, and it holds four to seven times as long as the flip-flops.
 
-We checked the divider's figure by hand. ``c`` starts the low phase at 0.21 V (the falling clock kicks it up
-through the wiring to ``a`` and CLK) and may rise to 0.555 V, where Q has fallen to 90% of VDD in a DC sweep, so
-it has 0.349 V to lose. A DC deck that holds ``c`` gives 17.1 nA of leakage into it at the middle of that range
-(20.2 nA at the start, 14.3 nA at the end). Its capacitance is 3.8 fF of wiring (the ``Cw`` entries on ``c``
-and on the stage-3 middle nets of the extracted netlist, the largest being 1.1 fF to CLK and 0.9 fF to ``a``)
-and the devices on it, 13.1 fF in all from a small AC run at 0.38 V (14.8 fF when the devices are estimated from
-their sizes). Then t = C x dV / I = 13.1 fF x 0.349 V / 17.1 nA = 268 ns, against 278 ns from the bench
-(``tests/test_fmin.py::test_hand_div2_low1_phase``, which allows 25%).
+We checked the divider's figure by hand on the cell as drawn at commit 94daeab, in which ``c`` drove the Q
+inverter and MP6 was 0.3 um wide. Its recorded run is ``tests/cases/benches/fmin_hot.log``, which gave 278 ns for
+this case. The check has not been repeated on the cell as drawn now, whose ``c`` drives other devices. ``c``
+started the low phase at 0.21 V (the falling clock kicks it up through the wiring to ``a`` and CLK) and could rise
+to 0.555 V, where Q had fallen to 90% of VDD in a DC sweep, so it had 0.349 V to lose. A DC deck that holds ``c``
+gave 17.1 nA of leakage into it at the middle of that range (20.2 nA at the start, 14.3 nA at the end). Its
+capacitance was 3.8 fF of wiring (the ``Cw`` entries on ``c`` and on the stage-3 middle nets of the extracted
+netlist, the largest being 1.1 fF to CLK and 0.9 fF to ``a``) and the devices on it, 13.1 fF in all from a small
+AC run at 0.38 V (14.8 fF when the devices are estimated from their sizes). Then t = C x dV / I = 13.1 fF x
+0.349 V / 17.1 nA = 268 ns, against the 278 ns of that run (``tests/test_fmin.py::test_hand_div2_low1_phase``,
+which allows 25%).
 
-The counter's lowest input frequency is 64 times the largest hot fmin of its cells (review R2): 64 x 9.1 MHz,
-about 0.58 GHz. A run of the counter itself at hot ("The Gray counter", section Runs at hot) showed that this
-is not enough. At 600 MHz the last divider sees a 53 ns high phase followed by a 53 ns low phase, and its
-output sags to 73% of vdd, although either phase alone is far shorter than the 278 ns above. The bench
-stretches one phase at a time, so it misses that case, and the counter's range starts at 700 MHz. The bench is for the hot corner only, where the rows
-are. At typ every divider case keeps its state through the whole 20 us bracket, so the bench fails there by
-design; the flip-flops then hold 14.4 us (TSPC) and 18.3 us (MTSPC).
+The counter's lowest input frequency is 64 times the largest hot fmin of its cells (review R2), 64 x 10.59 MHz or
+678 MHz, which the counter states as 680 MHz. A run of the counter itself at hot passes there, and also at
+600 MHz, where the last divider sees a 53 ns high phase followed by a 53 ns low phase ("The Gray counter", section
+Runs at hot). The bench stretches one phase at a time, so it does not cover that case. The bench is for the hot
+corner only, where the rows are. At typ every divider case keeps its state through the whole 20 us bracket, so the
+bench fails there by design. The flip-flops then hold 11.9 us (TSPC) and 18.6 us (MTSPC) in
+``signoff sim signoff/localclockcells.toml fmin --corner typ``.
 
 What this does not cover
 ------------------------
@@ -242,9 +246,10 @@ What this does not cover
 * No figure here runs with mismatch. The toggle rate is not measured at hot, where no row asks for it.
 * The fmin flip-flop figures were not checked by hand: their failure runs through two nodes (``a`` leaks up
   until MN3 discharges ``b``), which the single-node estimate above does not describe.
-* The bench reads the value after the next edge 0.4 to 0.6 ns after it. In one case Q_N had only reached
-  1.267 V at 0.4 ns, so a slower output stage would count as a lost state.
+* The bench reads the value after the next edge 0.4 to 0.6 ns after it. In the slowest case Q_N had only reached
+  1.255 V at 0.4 ns, so a slower output stage would count as a lost state.
 * The review's case C4b (``c`` climbing with CLK held high) did not show on the drawn divider: stored 1 with CLK
-  high holds for the whole bracket, with ``c`` peaking at 0.41 V and Q at 1.287 V against the 1.188 V bound.
-* The toggle bench judges Q at 10% and 90% of VDD. A dip that stays above half VDD, as at 5.1 GHz, would not
-  clock the next divider, but it fails the point all the same.
+  high holds for the whole bracket, with Q at 1.266 V against the 1.188 V bound and ``c`` peaking at 0.41 V in a
+  run of that case alone.
+* The toggle bench judges Q and Q_N at 10% and 90% of VDD. An output that turns back between those levels, as
+  Q_N does at 6.4 GHz at typ, fails the point even where it would still clock the next divider.

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from char import specify
+import char.__main__ as characteriser
+from char import sim, specify, tables
 from char.sim import CharError
+from char.tables import EDGE, FIRST, FIRST_FALL, RELEASE, SIDE, STOP, TRAN, body, deck, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "localclockcells_typ_1p20V_25C.lib"
@@ -78,6 +80,13 @@ echo "@charge pmos $&qp0 $&qp1 $&qp2"
 .end
 """
 SWEEP_STEP = 0.01
+
+# the point of the stage run (ns, pF), and the net that drives the last stage
+STAGE_SLEW = 0.02
+STAGE_LOAD = 0.001
+STAGE_INPUT = "cn"
+# the stage run repeats the Liberty's figure at that point
+RERUN_TOLERANCE = 0.01
 
 ERROR = re.compile(r"^\s*error\b|\berror:|failed!|\bsingular\b|timestep too small|aborted", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -327,33 +336,98 @@ def test_load_slope_off_by_two_misses(liberty, devices, kind, factor):
         assert not agrees(factor * slope, hand, SLOPE_TOLERANCE)
 
 
-def stage_delay(liberty):
-    """Share of the Q output inverter in the CLK to Q_N fall delay at the smallest load and slew.
+# the last stage in the extracted netlist
 
-    Q carries only its own load while Q_N is loaded, so its delay is taken from the Q table
-    extrapolated to no external load.
-    """
-    _, loads, q_rise = table(liberty, CELL, "Q", "CLK", "cell_rise")
-    _, qn_loads, qn_fall = table(liberty, CELL, "Q_N", "CLK", "cell_fall")
-    q_unloaded = q_rise[0][0] - loads[0] * (q_rise[0][1] - q_rise[0][0]) / (loads[1] - loads[0])
-    return (qn_fall[0][0] - q_unloaded) * 1e-9, qn_loads[0] * 1e-12
+def stage_deck(setting, netlist):
+    """CLK to Q_N at one point as tables.delay_table drives it, Q unloaded, with the rise of cn probed."""
+    try:
+        cell = characteriser.cell_of(CELL, netlist)
+        grid = characteriser.grid_of(CELL)
+    except CharError as error:
+        raise HandError(str(error)) from None
+    sources = {
+        cell.clock: pwl(0, [(FIRST, 1, "sclk"), (FIRST_FALL, 0, "sfast"), (EDGE, 1, "sclk")]),
+        cell.preset: pwl(0, [(RELEASE, 1, "sfast")]),
+        cell.data: pwl(1, [(SIDE, 0, "sfast")]),
+    }
+    params = {"sclk": STAGE_SLEW * 1e-9, "sfast": grid.slews[0] * 1e-9, "cl": STAGE_LOAD * 1e-12}
+    middle = setting["vdd"] / 2
+    start = FIRST - STAGE_SLEW * 1e-9 / 1.2
+    control = [
+        TRAN.format(stop=f"{STOP:.6g}"),
+        f"meas tran qn when v({cell.net(cell.qn)})={middle:.6g} fall=1 from={start:.6g}",
+        f"meas tran input when v(xdut.{STAGE_INPUT})={middle:.6g} rise=1 from={start:.6g}",
+        f"meas tran level find v({cell.net(cell.qn)}) at={tables.settled_first(grid):.6g}",
+        'echo "@stage $&qn $&input $&level"',
+    ]
+    title = f"{CELL} {cell.clock} to {cell.qn} with {STAGE_INPUT} probed"
+    return deck(title, setting, netlist, params, body(cell, sources, loads=("0", "{cl}")), control)
+
+
+def read_stage(log, vdd):
+    """Times (s) at which Q_N falls and cn rises through half vdd after the first clock edge."""
+    try:
+        found = [words for kind, words in sim.marks(log) if kind == "stage"]
+        if len(found) != 1 or len(found[0]) != 3:
+            raise HandError(f"the stage run printed {found}, not one line of three figures")
+        fall, rise, level = (sim.number(word) for word in found[0])
+    except CharError as error:
+        raise HandError(str(error)) from None
+    if not tables.holds("fall", level, vdd):
+        raise HandError(f"Q_N stands at {level:.3g} V after its fall")
+    if not FIRST < rise < fall:
+        raise HandError(f"{STAGE_INPUT} rises at {rise:.4g} s and Q_N falls at {fall:.4g} s after the edge at "
+                        f"{FIRST:.4g} s")
+    return fall, rise
+
+
+def run_stage(folder, setting):
+    """Runs the stage deck on the extracted netlist and returns (Q_N fall, cn rise) in s."""
+    read(NETLIST)
+    if shutil.which("ngspice") is None:
+        raise HandError("ngspice is not on PATH")
+    try:
+        log, _ = sim.run(folder, stage_deck(setting, NETLIST))
+    except CharError as error:
+        raise HandError(str(error)) from None
+    return read_stage(log, setting["vdd"])
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory, corner):
+    try:
+        setting = sim.corner("typ")
+    except CharError as error:
+        raise HandError(str(error)) from None
+    if (setting["vdd"], setting["temp"]) != corner:
+        raise HandError(f"the typ corner is {setting['vdd']} V and {setting['temp']} C, the Liberty's {corner}")
+    return run_stage(tmp_path_factory.mktemp("stage"), setting)
+
+
+def test_stage_run_repeats_the_liberty(liberty, stage):
+    slews, loads, rows = table(liberty, CELL, "Q_N", "CLK", "cell_fall")
+    assert (slews[0], loads[0]) == (STAGE_SLEW, STAGE_LOAD)
+    fall, _ = stage
+    assert agrees((fall - FIRST) * 1e9, rows[0][0], RERUN_TOLERANCE)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "R_eff x (junction + wiring + load) on Q_N gives 5.2 ps, the Q to Q_N share of the characterised fall "
-    "delay at 1 fF is 25.7 ps: at this load the stage follows the 38 ps rise of Q, which a step-input "
-    "model leaves out, and Q_N only starts to fall once Q is past 0.9 V"))
-def test_intrinsic_delay_meets_hand(liberty, devices):
-    junction, wiring, _ = net_capacitance(read(NETLIST), "Q_N", "Q", devices.per_area, devices.per_perimeter)
+    "R_eff x (junction + wiring + load) on Q_N gives 5.29 ps, and Q_N falls 30.45 ps after cn rises through half "
+    "vdd at 1 fF: at this load the stage follows the 52 ps rise of cn, which a step-input model leaves out, and "
+    "Q_N only starts to fall once cn is past 0.72 V"))
+def test_intrinsic_delay_meets_hand(devices, stage):
+    junction, wiring, _ = net_capacitance(read(NETLIST), "Q_N", STAGE_INPUT, devices.per_area,
+                                          devices.per_perimeter)
     slope = hand_slope(devices, "cell_fall")
-    delay, load = stage_delay(liberty)
-    hand = slope * (junction + wiring + load)
-    assert agrees(delay, hand, INTRINSIC_TOLERANCE), f"{delay * 1e12:.2f} ps against {hand * 1e12:.2f} ps"
+    fall, rise = stage
+    share = fall - rise
+    hand = slope * (junction + wiring + STAGE_LOAD * 1e-12)
+    assert agrees(share, hand, INTRINSIC_TOLERANCE), f"{share * 1e12:.2f} ps against {hand * 1e12:.2f} ps"
 
 
 def test_net_q_n_sums_both_drains_and_its_wiring():
-    _, _, counted = net_capacitance(read(NETLIST), "Q_N", "Q", PER_AREA, PER_PERIMETER)
-    assert sorted(counted) == sorted(["X2", "X13", "Cw23", "Cw27", "Cw28", "Cw29"])
+    _, _, counted = net_capacitance(read(NETLIST), "Q_N", STAGE_INPUT, PER_AREA, PER_PERIMETER)
+    assert sorted(counted) == sorted(["X0", "X3", "Cw23", "Cw28", "Cw29", "Cw30", "Cw31"])
 
 
 # the check and its parsers
@@ -418,9 +492,9 @@ def test_liberty_tables_are_told_apart(liberty):
 
 @pytest.mark.parametrize("change", [
     pytest.param(("pin (Q_N)", "pin (QN)"), id="no-pin"),
-    pytest.param(('"0.13187, ', '"0.13187x, '), id="garbled-value"),
-    pytest.param(('"0.13187, ', '"nan, '), id="not-finite"),
-    pytest.param(('"0.13187, 0.14089, ', '"0.13187, '), id="short-row"),
+    pytest.param(('"0.14846, ', '"0.14846x, '), id="garbled-value"),
+    pytest.param(('"0.14846, ', '"nan, '), id="not-finite"),
+    pytest.param(('"0.14846, 0.15817, ', '"0.14846, '), id="short-row"),
     pytest.param(('index_2 ("0.001, 0.004, 0.01, 0.02, 0.04")', 'index_2 ("0.001, 0.004, 0.01, 0.04, 0.02")'),
                  id="descending-loads"),
     pytest.param(('related_pin : "CLK";\n        timing_sense : non_unate;',
@@ -441,6 +515,39 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(HandError):
         run_devices(tmp_path, 1.2, 25)
+    with pytest.raises(HandError):
+        run_stage(tmp_path, {"process": "tt", "vdd": 1.2, "temp": 25})
+
+
+STAGE_LOG = "Circuit: * stage\n@stage 1.1485E-09 1.1180E-09 2.1E-03\n"
+
+
+def test_stage_log_reads():
+    fall, rise = read_stage(STAGE_LOG, 1.2)
+    assert (fall - rise) * 1e12 == pytest.approx(30.5)
+
+
+def test_stage_deck_probes_cn():
+    text = stage_deck(sim.corner("typ"), NETLIST)
+    assert "v(xdut.cn)=0.6 rise=1" in text and "cq_n q_n 0 {cl}" in text and "cq q 0 0" in text
+    assert "set num_threads=1" in text
+
+
+@pytest.mark.parametrize("old, new", [
+    pytest.param("@stage ", "@point ", id="no-stage-line"),
+    pytest.param("1.1180E-09", "1.1180E-0x", id="garbled-time"),
+    pytest.param("1.1180E-09", "nan", id="not-finite"),
+    pytest.param(" 2.1E-03", "", id="short-line"),
+    pytest.param("2.1E-03\n", "2.1E-03\n@stage 1.1485E-09 1.1180E-09 2.1E-03\n", id="twice"),
+    pytest.param("2.1E-03", "0.7", id="not-settled"),
+    pytest.param("1.1180E-09", "1.2E-09", id="input-after-output"),
+    pytest.param("1.1180E-09", "0.9E-09", id="input-before-edge"),
+    pytest.param("2.1E-03\n", "2.1E-03\nError: measure qn failed!\n", id="error-line"),
+])
+def test_garbled_stage_log_fails(old, new):
+    assert old in STAGE_LOG
+    with pytest.raises(HandError):
+        read_stage(STAGE_LOG.replace(old, new), 1.2)
 
 
 SWEEP = " v-sweep idn idp\n 0.0 1e-11 2e-4\n 0.6 2.5e-4 1.9e-4\n 1.2 2.9e-4 -1e-11\n"

@@ -379,7 +379,8 @@ def test_deck_stops_after_the_judged_window():
     assert "let stop = 7e-9 + vecmax(lengths)" in text
 
 
-# hand check of tspc_div2_1 at hot: its worst case stores 1 over a long low phase, where c, the unbuffered
+# hand check of the bench on tspc_div2_1 at hot as drawn at commit 94daeab (the recorded run and the devices on c
+# then): its worst case stores 1 over a long low phase, where c, the unbuffered
 # Q_N, floats low (MP5 off under b, MP6 off, MN5A/B on into MN6A/B that CLK holds off) and leaks up until Q
 # falls to 90% of vdd
 

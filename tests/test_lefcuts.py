@@ -153,7 +153,7 @@ def test_committed_cell_passes():
     assert gds.exists(), "run make first"
     text = (ROOT / "cells" / CELL / f"{CELL}.lef").read_text()
     cuts = lefcuts.gds_cuts(gds, CELL)
-    assert len(cuts["Via1"]) == 4
+    assert len(cuts["Via1"]) == 6
     assert lefcuts.check(text, CELL, cuts) == []
 
 
@@ -161,7 +161,7 @@ def test_old_lef_of_the_cell_fails():
     gds = ROOT / "build" / "gds" / f"{CELL}.gds"
     text = (ROOT / "tests" / "cases" / "lef_no_cuts" / f"{CELL}.lef").read_text()
     problems = lefcuts.check(text, CELL, lefcuts.gds_cuts(gds, CELL))
-    assert len(problems) == 4 and all("of the GDS is not in the LEF" in problem for problem in problems)
+    assert len(problems) == 6 and all("of the GDS is not in the LEF" in problem for problem in problems)
 
 
 def test_command_fails_on_a_missing_lef(tmp_path, capsys):

@@ -62,21 +62,21 @@ def test_set_renders_listed_sizes(set_name):
         assert int(sizes["ng"]) == fingers, device
 
 
-def test_wide_set_widths():
-    wide = CellParams.of(CELL).set("wide")
-    rendered = devices(netlist.render(CELL, "wide"))
+def test_mid_set_widths():
+    mid = CellParams.of(CELL).set("mid")
+    rendered = devices(netlist.render(CELL, "mid"))
     for device in CellParams.of(CELL).devices["w_n"]:
-        assert rendered[device][1]["w"] == wide["w_n"]
+        assert rendered[device][1]["w"] == mid["w_n"]
     for device in CellParams.of(CELL).devices["w_p"]:
-        assert rendered[device][1]["w"] == wide["w_p"]
+        assert rendered[device][1]["w"] == mid["w_p"]
 
 
 def test_renamed_subcircuit():
-    text = netlist.render(CELL, "wide", name=f"{CELL}__wide")
+    text = netlist.render(CELL, "mid", name=f"{CELL}__mid")
     header = [line for line in text.splitlines() if line.upper().startswith((".SUBCKT", ".ENDS", "*.PININFO"))]
-    assert header[0] == f".SUBCKT {CELL}__wide CLK D PRE_B Q Q_N VDD VSS"
+    assert header[0] == f".SUBCKT {CELL}__mid CLK D PRE_B Q Q_N VDD VSS"
     assert header[1].startswith("*.PININFO CLK:I")
-    assert re.fullmatch(rf"\.ENDS( {CELL}__wide)?", header[2])
+    assert re.fullmatch(rf"\.ENDS( {CELL}__mid)?", header[2])
 
 
 def test_command_line(tmp_path):

@@ -11,7 +11,8 @@ from char import specify
 from char.sim import CharError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIB = ROOT / "lib" / "localclockcells_typ_1p20V_25C.lib"
+# a frozen copy, so the figures below stay put when the library is characterised again
+LIB = ROOT / "tests" / "cases" / "specify" / "localclockcells_typ_1p20V_25C.lib"
 CELL = "lo_tspc_dfsbp_1"
 CELLS = ["lo_tspc_dfsbp_1", "lo_mtspc_dfsbp_1", "lo_tspc_div2_1"]
 
@@ -270,10 +271,10 @@ def test_regenerated_model_is_committed_model(tmp_path):
 def test_failure_writes_no_model(tmp_path):
     folder = models(tmp_path)
     model = folder / CELL / f"{CELL}.v"
-    model.write_text(model.read_text().replace("0.139", "9.999"))
+    model.write_text(model.read_text() + "// untouched\n")
     result = run(LIB, CELL, "lo_case_absent", "--models", folder)
     assert result.returncode != 0
-    assert "9.999" in model.read_text()
+    assert model.read_text().endswith("// untouched\n")
 
 
 def test_iverilog_compiles_generated_model(tmp_path):

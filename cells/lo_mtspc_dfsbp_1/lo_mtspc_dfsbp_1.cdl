@@ -20,6 +20,9 @@ MN6 n3 CLK VSS VSS sg13_lv_nmos m=1 w=0.52u l=0.13u ng=1
 * output buffers
 MP7 Q c VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MN7 Q c VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP8 Q_N Q VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN8 Q_N Q VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+* Q_N from c through its own stage
+MP10 cn c VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MN10 cn c VSS VSS sg13_lv_nmos m=1 w=0.52u l=0.13u ng=1
+MP8 Q_N cn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN8 Q_N cn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS

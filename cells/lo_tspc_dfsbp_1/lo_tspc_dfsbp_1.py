@@ -1,4 +1,4 @@
-"""lo_tspc_dfsbp_1 layout: three diffusion runs (stages 1 and 2, stage 3, output buffers)."""
+"""lo_tspc_dfsbp_1 layout: three diffusion runs (stages 1 and 2, stage 3 and the cn inverter, output buffers)."""
 
 import sys
 from pathlib import Path
@@ -51,8 +51,10 @@ def draw(canvas, values, params):
     c6 = g5 + apart(0.39)
     g6 = c6 + apart(0.615)
     c7 = g6 + step
-    jump = g6 + 0.68
-    c8 = jump + 0.425
+    # MN10 and MP10 share c7; the c contact on g10 clears the CLK pad by Gat.b
+    g10 = g6 + 0.68
+    cn = g10 + apart(0.39)
+    c8 = cn + 0.51
     if drive == 1:
         g7 = [c8 + step]
         c9 = g7[0] + step
@@ -62,12 +64,11 @@ def draw(canvas, values, params):
         q_n_contacts = None
         end = c10
     else:
-        # two fingers each: Q strap, c, supply, c, Q strap; then Q_N strap, Q, supply, Q, Q_N strap
+        # two fingers each: Q strap, c, supply, c, Q strap; then Q_N strap, cn, supply, cn, Q_N strap
         g7 = [c8 + step, c8 + 3 * step]
         c9 = c8 + 2 * step
         q_end = c8 + 4 * step
-        hop = q_end + 0.2
-        c10 = q_end + 0.625
+        c10 = q_end + 0.51
         g8 = [c10 + step, c10 + 3 * step]
         c11 = c10 + 2 * step
         end = c10 + 4 * step
@@ -87,9 +88,11 @@ def draw(canvas, values, params):
                    [p_outer, p_outer, p_outer, t1 + pad])
     p1 = mos_stack(canvas, "p", p_bottom, P_TOP, length, [g1, g2, g3, g4], [c0, c1, None, c3, c4],
                    [n_outer, n_outer, n_outer, t4])
-    # stage 3
-    n2 = mos_stack(canvas, "n", N_BOTTOM, n_top, length, [g5, g6], [c5, None, c7], [p_outer, t2 + pad])
-    p2 = mos_stack(canvas, "p", p_bottom, P_TOP, length, [g5, g6], [c5, c6, c7], [n_outer, t4 - pad])
+    # stage 3 and the cn inverter
+    n2 = mos_stack(canvas, "n", N_BOTTOM, n_top, length, [g5, g6, g10], [c5, None, c7, cn],
+                   [p_outer, t2 + pad, p_outer])
+    p2 = mos_stack(canvas, "p", p_bottom, P_TOP, length, [g5, g6, g10], [c5, c6, c7, cn],
+                   [n_outer, t4 - pad, n_outer])
     # output buffers
     if drive == 1:
         n3 = mos_stack(canvas, "n", N_BOTTOM, out_n_top, length, g7 + g8, q_contacts, p_outer)
@@ -136,29 +139,43 @@ def draw(canvas, values, params):
     horizontal(c4 - WIRE / 2, g5 + WIRE / 2 + CAP, t3)
     poly_contact(canvas, g5, t3)
 
-    # c, reaching the output gate through poly under the Q strap
+    # c, to g10 and on through poly under the cn and Q straps
     vertical(c5, n2[0][0] - CAP, t1 + WIRE / 2)
     vertical(c6, t1 - WIRE / 2, p2[1][1] + CAP)
-    horizontal(c5 - WIRE / 2, jump + WIRE / 2, t1)
-    vertical(jump, t1 - WIRE / 2, t2 + WIRE / 2 + CAP)
-    poly_contact(canvas, jump, t2)
-    canvas.box("GatPoly", jump, t2 - length / 2, g7[-1], t2 + length / 2)
+    horizontal(c5 - WIRE / 2, g10 + WIRE / 2 + CAP, t1)
+    poly_contact(canvas, g10, t1)
+    # poly filled from the pad up to the bar, which would otherwise leave a notch under Gat.b
+    canvas.box("GatPoly", g10 - pad, t1, g10 + pad, t2 + length / 2)
+    canvas.box("GatPoly", g10, t2 - length / 2, g7[-1], t2 + length / 2)
+
+    # cn, to the Q_N gates over Metal2
+    via_reach = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    vertical(cn, n2[3][0] - CAP, p2[3][1] + CAP)
+    vertical(cn, t2 - via_reach, t2 + via_reach, 0.21)
+    via1(canvas, cn, t2)
+    if drive == 1:
+        feed = g8[0]
+    else:
+        # the g8 fingers share one poly plate, contacted between them
+        feed = c11
+        canvas.box("GatPoly", g8[0], t2 - pad, g8[-1], t2 + pad)
+    poly_contact(canvas, feed, t2)
+    # a pad 0.35 tall meets M1.d
+    vertical(feed, t2 - 0.175, t2 + 0.175, WIRE + 2 * CAP)
+    via1(canvas, feed, t2)
+    canvas.box("Metal2", cn, t2 - 0.10, feed, t2 + 0.10)
 
     # Q and Q_N
     vertical(c8, n3[0][0] - CAP, p3[0][1] + CAP, PIN)
     if drive == 1:
-        horizontal(c8, g8[0] + WIRE / 2 + CAP, t3)
-        poly_contact(canvas, g8[0], t3)
         vertical(c10, n3[2][0] - CAP, p3[2][1] + CAP, PIN)
     else:
         vertical(q_end, n3[2][0] - CAP, p3[2][1] + CAP, PIN)
         horizontal(c8, q_end, t3)
-        canvas.box("Metal1", q_end, t2 - WIRE / 2, hop + WIRE / 2 + CAP, t2 + WIRE / 2)
-        poly_contact(canvas, hop, t2)
-        canvas.box("GatPoly", hop, t2 - length / 2, g8[-1], t2 + length / 2)
         vertical(c10, n4[0][0] - CAP, p4[0][1] + CAP, PIN)
         vertical(end, n4[2][0] - CAP, p4[2][1] + CAP, PIN)
-        horizontal(c10, end, t3)
+        # above the cn pad on c11
+        horizontal(c10, end, t3 + 0.10)
 
     # D
     poly_contact(canvas, g2, t3)

@@ -53,14 +53,15 @@ def draw(canvas, values, params):
     order = [("dL", 0), ("g0", step), ("d0", step), ("g1", step), ("d1", apart(0.375)), ("g2", apart(0.39)),
              ("d2", step), ("g3", step), ("d3", step), ("g4", step), ("d4", apart(0.34)), ("g5", apart(0.34)),
              ("d5", apart(0.39)), ("g6", step), ("d6", step), ("g7", apart(0.41)), ("d7", step), ("g8", step),
-             ("d8", apart(0.34)), ("g9", step), ("d9", step), ("g10", step), ("d10", step), ("g11", step),
-             ("d11", apart(0.375)), ("g12", step), ("d12", step), ("g13", step), ("d13", apart(0.375)),
-             ("g14", step), ("d14", step)]
+             ("d8", apart(0.34)), ("g9", step), ("d9", step), ("g10", step), ("d10", step), ("g16", step),
+             ("d16", apart(0.365)), ("d17", 0.51), ("g11", step), ("d11", step), ("g12", step), ("d12", step), ("g13", step), ("d13", step),
+             ("g14", apart(0.375)), ("d14", step), ("g15", apart(0.365)), ("d15", apart(0.365))]
     position = 0.26
     for name, gap in order:
         position += gap
         x[name] = position
-    width = site_width(x["d14"] + 0.255)
+    # the last Activ ends 0.15 past d15, and pSD (0.07 past the edge) must enclose it by pSD.c
+    width = site_width(x["d15"] + 0.15 + 0.18 - 0.07)
     row_frame(canvas, width)
 
     # device under each gate column, NMOS and PMOS, or None
@@ -68,15 +69,16 @@ def draw(canvas, values, params):
         "g0": (None, "MP6"), "g1": ("MN1", "MP3"), "g2": ("MN2", "MP2A"), "g3": ("MN4A", "MP1A"),
         "g4": ("MN3A", "MP1B"), "g5": ("MN3B", "MP2B"), "g6": ("MN4B", None), "g7": ("MN6A", "MP4"),
         "g8": ("MN5A", "MP5"), "g9": ("MN5B", "MP5"), "g10": ("MN6B", None), "g11": ("MN7", "MP7"),
-        "g12": ("MN7", "MP7"), "g13": ("MN8", "MP8"), "g14": ("MN8", "MP8"),
+        "g12": ("MN7", "MP7"), "g13": ("MN8", "MP8"), "g14": ("MN8", "MP8"), "g15": ("MN10", "MP10"),
+        "g16": ("MN11", "MP11"),
     }
 
-    # diffusion runs: NMOS d0..d14, PMOS dL..d5 and d6..d14 (d9 to d10 without a gate)
+    # diffusion runs: NMOS d0..d16 and d17..d15, PMOS dL..d5, d6..d16 (d9 to d10 without a gate) and d17..d15
     n_run = ["d0", "g1", "d1", "g2", "d2", "g3", "d3", "g4", "d4", "g5", "d5", "g6", "d6", "g7", "d7", "g8",
-             "d8", "g9", "d9", "g10", "d10", "g11", "d11", "g12", "d12", "g13", "d13", "g14", "d14"]
+             "d8", "g9", "d9", "g10", "d10", "g16", "d16"]
+    out_run = ["d17", "g11", "d11", "g12", "d12", "g13", "d13", "g14", "d14", "g15", "d15"]
     p_runs = [["dL", "g0", "d0", "g1", "d1", "g2", "d2", "g3", "d3", "g4", "d4", "g5", "d5"],
-              ["d6", "g7", "d7", "g8", "d8", "g9", "d9", "link", "d10", "g11", "d11", "g12", "d12", "g13",
-               "d13", "g14", "d14"]]
+              ["d6", "g7", "d7", "g8", "d8", "g9", "d9", "link", "d10", "g16", "d16"], out_run]
 
     def activ(kind, run):
         """Activ of each finger, and the contact height of each diffusion column.  A finger taller than
@@ -84,7 +86,7 @@ def draw(canvas, values, params):
         heights = {}
         for name in run:
             if name == "link":
-                heights[name] = min(size["MP5"], size["MP7"])
+                heights[name] = min(size["MP5"], size["MP11"])
             elif name.startswith("g"):
                 heights[name] = size[columns[name][0 if kind == "n" else 1]]
         spans = {}
@@ -109,6 +111,7 @@ def draw(canvas, values, params):
         return spans
 
     n_height = activ("n", n_run)
+    n_height.update(activ("n", out_run))
     p_height = {}
     for run in p_runs:
         p_height.update(activ("p", run))
@@ -124,9 +127,9 @@ def draw(canvas, values, params):
         return contact_column(canvas, x[name], bottom + RULES["Cnt.c"], P_TOP - RULES["Cnt.c"])
 
     n_span = {name: n_contacts(name) for name in ("d0", "d2", "d4", "d6", "d8", "d10", "d11", "d12", "d13",
-                                                  "d14")}
+                                                  "d14", "d15", "d16", "d17")}
     p_span = {name: p_contacts(name) for name in ("dL", "d0", "d1", "d5", "d6", "d8", "d11", "d12", "d13",
-                                                  "d14")}
+                                                  "d14", "d15", "d16", "d17")}
     for name in ("d3", "d7", "d9", "d10"):
         p_span[name] = p_contacts(name, VDD_LOW)
 
@@ -138,9 +141,9 @@ def draw(canvas, values, params):
         left = x[name] - length / 2
         canvas.box("GatPoly", left, y1, left + length, y2)
 
-    for name in ("g1", "g2", "g3", "g7", "g8", "g9", "g11", "g12", "g13", "g14"):
+    for name in ("g1", "g2", "g3", "g7", "g8", "g9", "g11", "g12", "g13", "g14", "g15", "g16"):
         gate(name, n_outer, p_outer)
-    gate("g0", T4 + 0.56 - length / 2, p_outer)
+    gate("g0", T4 + 0.26 - length / 2, p_outer)
     gate("g4", n_outer, T1 + half)
     gate("g4", T4 - length / 2, p_outer)
     gate("g5", n_outer, T1 + length / 2)
@@ -151,7 +154,7 @@ def draw(canvas, values, params):
     def bridge(first, second, y):
         canvas.box("GatPoly", x[first] - length / 2, y - length / 2, x[second] + length / 2, y + length / 2)
 
-    bridge("g0", "g1", T4 + 0.56)
+    bridge("g0", "g1", T4 + 0.26)
     bridge("g3", "g4", T4)
     bridge("g4", "g5", T1)
     bridge("g6", "g7", T1)
@@ -191,9 +194,9 @@ def draw(canvas, values, params):
             vertical(x[name], y - WIRE / 2 - CAP, y + WIRE / 2 + CAP)
 
     # supplies
-    for name in ("d2", "d6", "d10", "d12", "d14"):
+    for name in ("d2", "d6", "d10", "d12", "d14", "d17"):
         to_vss(name)
-    for name in ("d0", "d3", "d7", "d9", "d10", "d12", "d14"):
+    for name in ("d0", "d3", "d7", "d9", "d10", "d12", "d14", "d17"):
         to_vdd(name)
 
     # a: first-stage outputs to the stage-2 NMOS gates
@@ -213,17 +216,20 @@ def draw(canvas, values, params):
     contact("g8", T3, sideways=False)
     vertical(x["d6"], T3 - WIRE / 2, p_span["d6"][1] + CAP)
 
-    # c: stage-3 node to the stage-1 gates and the Q inverter
+    # c: stage-3 node to the stage-1 gates and the cn inverter
     vertical(x["d8"], n_span["d8"][0] - CAP, p_span["d8"][1] + CAP)
-    horizontal(x["d8"], x["g11"], T3)
-    contact("g11", T3, sideways=False)
     vertical(x["dL"], M2_C - VIA / 2 - CAP, p_span["dL"][1] + CAP)
     for name in ("g2", "g5"):
         contact(name, T4)
         vertical(x[name], T4, M2_C)
     for name in ("dL", "g2", "g5", "d8"):
         via(x[name], M2_C)
-    canvas.box("Metal2", x["dL"], M2_C - 0.10, x["d8"], M2_C + 0.10)
+    canvas.box("Metal2", x["dL"], M2_C - 0.10, x["g15"], M2_C + 0.10)
+
+    # c over Metal2 to the cn inverter
+    contact("g15", T4, sideways=False)
+    vertical(x["g15"], T4, M2_C)
+    via(x["g15"], M2_C)
 
     # CLK: pin on the stage-1 column, bar over the stage-2 and stage-3 clocked gates
     contact("g3", T2)
@@ -243,9 +249,25 @@ def draw(canvas, values, params):
 
     # Q and Q_N
     vertical(x["d11"], n_span["d11"][0] - CAP, p_span["d11"][1] + CAP, PIN)
-    horizontal(x["d11"], x["g13"], T2)
-    contact("g13", T2, sideways=False)
     vertical(x["d13"], n_span["d13"][0] - CAP, p_span["d13"][1] + CAP, PIN)
+
+    # cn to the Q_N inverter, and over Metal2 to the y inverter
+    vertical(x["d15"], n_span["d15"][0] - CAP, p_span["d15"][1] + CAP)
+    horizontal(x["g14"], x["d15"], T2)
+    contact("g14", T2, sideways=False)
+    contact("g16", T2, sideways=False)
+    for name in ("g16", "d15"):
+        via(x[name], T2)
+    # a pad tall enough for M1.d
+    canvas.box("Metal1", x["g16"] - VIA / 2 - 0.01, T2 - 0.225, x["g16"] + VIA / 2 + 0.01, T2 + 0.225)
+    canvas.box("Metal2", x["g16"], T2 - 0.10, x["d15"], T2 + 0.10)
+
+    # y to the Q inverter; the pad sits left of g11, clear of the Q strap
+    vertical(x["d16"], n_span["d16"][0] - CAP, p_span["d16"][1] + CAP)
+    pad = x["g11"] - 0.17
+    poly_contact(canvas, x["g11"], T3, pad_x=pad)
+    canvas.box("GatPoly", pad, T3 - length / 2, x["g11"], T3 + length / 2)
+    horizontal(x["d16"], pad + WIRE / 2 + CAP, T3)
 
     for layer in ("Activ", "GatPoly", "Metal1", "Metal2"):
         canvas.merge(layer)

@@ -19,9 +19,9 @@ Against the kit's static flip-flop with the same function and output drive, sg13
 
 | figure, typical corner | lo_tspc_dfsbp_1 | lo_mtspc_dfsbp_1 | lo_tspc_div2_1 | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| size | 7.20 x 3.78 um | 7.68 x 3.78 um | 9.60 x 3.78 um | 13.92 x 3.78 um |
-| area | 27.2 um2 | 29.0 um2 | 36.3 um2 | 52.6 um2 |
-| CLK to Q, rise / fall, 5 fF load | 125 / 134 ps | 111 / 120 ps | 110 / 109 ps | 200 / 181 ps |
+| size | 7.68 x 3.78 um | 8.16 x 3.78 um | 11.04 x 3.78 um | 13.92 x 3.78 um |
+| area | 29.0 um2 | 30.8 um2 | 41.7 um2 | 52.6 um2 |
+| CLK to Q, rise / fall, 5 fF load | 122 / 125 ps | 119 / 124 ps | 200 / 200 ps | 200 / 181 ps |
 
 Our delays are from `signoff sim signoff/localclockcells.toml delays --corner typ` (and `delays_mtspc`,
 `delays_div2`) on the extracted layout
@@ -117,10 +117,10 @@ runs, their figures and their cost.
 make study
 ```
 
-runs the toggle bench (`benches/toggle_rate.py`) on lo_tspc_div2_1, on both flip-flops wired as dividers and on
-the kit's sg13g2_dfrbp_1 wired the same way, at typ and slow, all on the netlists of `signoff extract`, and writes
-`reports/toggle.md`. It takes about 10 minutes on three cores. The node_b and fmin figures come from signoff's
-benches of the same names. doc/study.rst gives all three with the runs that made them.
+runs the toggle bench (`benches/toggle_rate.py`) on lo_tspc_div2_1, on both flip-flops wired as dividers and on the
+kit's sg13g2_dfrbp_1 wired the same way, at typ and slow, all on the netlists of `signoff extract`, and writes
+`reports/toggle.md`. With `JOBS=2` it took 30 minutes on a machine that other runs shared. The node_b and fmin
+figures come from signoff's benches of the same names. doc/study.rst gives all three with the runs that made them.
 
 ## The Gray counter
 
@@ -132,12 +132,12 @@ code, with kit buffers on the outputs. `make gray7` places and routes it with Op
 ```
 make gray7        # build/block/6_final.odb and .gds
 make gray7-sim    # Icarus testbench on demo/gray7/gray7.v and on the routed netlist
-make gray7-hot    # the extracted counter at hot at 700 MHz, the low end of its input range
+make gray7-hot    # the extracted counter at hot at 680 MHz, the low end of its input range
 ```
 
-The block is 100 by 100 um with 21 instances, and routes with no violation in about 2 minutes. It counts from
-700 MHz (at hot, where leakage is worst) up to the converter's 3.5 GHz at typ and 2.5 GHz at slow. doc/gray7.rst
-describes the block, its pins and its runs.
+The block is 100 by 100 um with 21 instances, and routes with no violation in under 3 minutes. It counts from
+680 MHz (at hot, where leakage is worst) up to 4.5 GHz at typ and 3.0 GHz at slow, the rates at which the converter
+still clocks a loaded divider. doc/gray7.rst describes the block, its pins and its runs.
 
 ## Tools
 
@@ -167,15 +167,15 @@ everything that failed is listed in `signoff/pending`, each with its reason, and
 The library run ends SIGNOFF OPEN today: the drawn checks (drc, lvs, pex, lef, abutment, original), logic,
 liberty, arcs and rebuilt pass for the four drawn cells at typ, slow and hot, `routed` passes on the Gray
 counter, and `faults` catches all five planted faults. The spec rows whose benches or cells are not built yet,
-the converter's rate, delay and chain rows, and the divider's area goal are open. The parameter-set run ends
-SIGNOFF PASS.
+the converter's rate and chain rows at typ and its delay row, and the divider's area goal are open. The
+parameter-set run ends SIGNOFF PASS.
 
 ## Documents
 
 | document | contents |
 |---|---|
 | doc/preset.rst | how the preset of the TSPC flip-flop works, with its state table |
-| doc/sizing_lo_tspc_dfsbp_1.rst | the schematic sizing run of lo_tspc_dfsbp_1 |
+| doc/sizing_lo_tspc_dfsbp_1.rst | the first schematic sizing of lo_tspc_dfsbp_1, and why its default core is 0.52/0.84 um |
 | doc/sizing_dividers.rst | the toggle sizing of lo_tspc_div2_1 and lo_mtspc_dfsbp_1, and why the divider takes D from c |
 | doc/characterisation.rst | how `char/` characterises a cell, the figures at three corners beside the kit's flip-flop, and its cost |
 | doc/cml2cmos.rst | the converter lo_cml2cmos_1: circuit, layout, benches and its figures after extraction |

@@ -1,7 +1,9 @@
 # Recorded bench runs
 
 Output of our benches on the netlists that `signoff extract` writes, kept so that the tests can run the
-benches' scripts on real waves without ngspice. Each file is as the bench wrote it, except where said.
+benches' scripts on real waves without ngspice. Each file is as the bench wrote it, except where said. The
+node_b, toggle and fmin runs were made on the sequential cells as drawn at commit 94daeab, before the cn inverter,
+so they hold the figures of that circuit; the tests judge the scripts on them, not today's cells.
 
 | file | bench, corner | from |
 |---|---|---|
