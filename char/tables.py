@@ -31,13 +31,15 @@ TRAN = "tran 1p {stop} 0 100p"
 PUSH_OUT = 1.1
 
 # bisections: the first point of a table searches a wide bracket, each later one a bracket around its neighbour
-FIRST_STEPS = 9
-STEPS = 5
 MARGIN = 25e-12
 MARGIN_PER_SLEW = 0.25
 PULSE_PER_SLEW = 1.2
 # moves of a bracket that holds no crossing
 SHIFTS = 3
+# A bracket is halved until it is this narrow, so the least pass lies within it above the crossing. The 200 ps
+# bracket of a point 0.3 ns of slew from its neighbour took 6.25 ps steps in five halvings, more than the 2 ps that
+# a table may be off by.
+RESOLUTION = 1.6e-12
 
 
 @dataclass
@@ -369,33 +371,27 @@ def search_table(cell, setting, netlist, grid, search, points):
                  f"meas tran vend find v({out}) at={HELD:.6g}",
                  f"let ok = (vdead {test} {vdd / 2:.6g}) and (vend {test} {end:.6g})"]
     control = []
-    # the push-out deadline depends on the clock's slew alone, so one reference run serves each slew
-    ref_slew = "sp" if "sp" in points[0] else "sc"
-    refs = sorted({point[ref_slew] for point in points})
-    if search.judge != "keep0":
-        sense = "rise" if search.judge == "store1" else "fall"
-        for r, slew in enumerate(refs):
-            control += alter(points[0] | {ref_slew: slew, "tx": REACH}) + [
-                "reset", tran,
-                f"meas tran tref when v({out})={vdd / 2:.6g} {sense}=1 from={EDGE - 0.35e-9:.6g}",
-                f"let dead = {EDGE:.6g} + {PUSH_OUT} * (tref - {EDGE:.6g})",
-                f'set dead{r} = "$&dead"', f'echo "@ref {r} $&tref"', "destroy all"]
+    widths = "sp" in points[0]
+    sense = "rise" if search.judge == "store1" else "fall"
 
     def attempt(k, at):
         return [f"alterparam tx = {at}", "reset", tran, *judge, f'echo "@try {k} {at} $&ok"']
 
     for k, point in enumerate(points):
-        control += alter(point)
+        # Every point takes its deadline from a reference run at its own slews. A slow PRE_B ramp that ends 0.47 ns
+        # before the edge still moves CLK to Q by 4 ps (lo_tspc_dfsbp_1 at hot), and the crossing by 20 ps.
+        control += alter(point | {"tx": REACH})
         if search.judge != "keep0":
-            control.append(f'set dead = "$dead{refs.index(point[ref_slew])}"')
+            control += ["reset", tran,
+                        f"meas tran tref when v({out})={vdd / 2:.6g} {sense}=1 from={EDGE - 0.35e-9:.6g}",
+                        f"let dead = {EDGE:.6g} + {PUSH_OUT} * (tref - {EDGE:.6g})",
+                        'set dead = "$&dead"', f'echo "@ref {k} $&tref"', "destroy all"]
         if k == 0:
-            steps = FIRST_STEPS
             control += [f"set lo = {search.first[0]:.6g}", f"set hi = {search.first[1]:.6g}"]
         else:
-            steps = STEPS
             moved = sum(abs(value - points[k - 1].get(name, value)) for name, value in point.items()
                         if name.startswith("s"))
-            if ref_slew == "sp":
+            if widths:
                 # a pulse must outlast more of its slower ramps, so its bracket reaches up
                 below, above = MARGIN, MARGIN + PULSE_PER_SLEW * moved
             else:
@@ -408,9 +404,10 @@ def search_table(cell, setting, netlist, grid, search, points):
                     "if $done eq 0",
                     'set lo = "$low"', 'set hi = "$high"', f'echo "@bracket {k} $lo $hi"',
                     "set passes = 0", "set fails = 0"]
-        control += [f"repeat {steps}", "let mid = ($lo + $hi) / 2", 'set mid = "$&mid"', *attempt(k, "$mid"),
+        control += ["let gap = $hi - $lo", f"while gap gt {RESOLUTION:.6g}",
+                    "let mid = ($lo + $hi) / 2", 'set mid = "$&mid"', *attempt(k, "$mid"),
                     "if ok", 'set hi = "$mid"', "set passes = 1", "else", 'set lo = "$mid"', "set fails = 1", "end",
-                    "destroy all", "end", "set done = 1"]
+                    "destroy all", "let gap = $hi - $lo", "end", "set done = 1"]
         # An end is tried only when every step went the same way, to show that the bracket holds the crossing.
         # Where the end goes the same way too, the crossing lies beyond it, and the bracket moves past that end
         # at twice its width, up to SHIFTS times and never past the floor or REACH.

@@ -107,19 +107,25 @@ by the push-out deadline, Q has crossed half of VDD towards the value it must st
 delay of a reference run with the data far from the edge, so a push-out of up to 10% still passes. Removal passes
 when Q never rises above 10% of VDD in those 2.5 ns. The result is the least passing time.
 
+Every point of a table has its own reference run, at that point's own slews. "Far from the edge" is 0.8 ns, and a
+0.4 ns ramp ends only 0.47 ns before the edge, so the reference still depends on the data slew. In
+lo_tspc_dfsbp_1 at hot, CLK to Q is 112.7 ps with a 0.02 ns PRE_B ramp and 108.5 ps with a 0.4 ns one, and a
+deadline taken from the wrong one of the two moves the recovery at 0.4 ns slews by 20 ps.
+
 The 2.5 ns matter at hot. A value taken with D moving close to the edge leaves ``c`` part-way between the rails,
 and with CLK held high it then decays (the charge sharing of review C4b does the rest). In lo_tspc_dfsbp_1 at hot,
 with D falling at 100 ps slew 24 ps before a 20 ps clock edge, Q stands at 1.30 V 1.1 ns after the edge and has
 fallen to 0.1 mV 2.5 ns after it. At 8 ps before the edge Q still stands at 11.9 ns. A judgement at 1.1 ns would
 give a hold of about -25 ps there, which signoff's ``arcs``, watching Q for about 2.2 ns after the edge, would
-fail. Judged at 2.5 ns the hold is -19.1 ps, the figure of the hot Liberty. These figures are from a copy of the
+fail. Judged at 2.5 ns the hold is -18.6 ps, the figure of the hot Liberty. These figures are from a copy of the
 hold deck in ``build/char/hot/lo_tspc_dfsbp_1/`` with D moved in 1 ps steps. The later judgement costs no
 measurable CPU time, since the quiet tail of a transient takes few steps.
 
-The first point of a table is searched over a wide bracket (-300 to 500 ps, or 10 to 600 ps for a pulse) in
-nine steps. Every later point is next to the one before (the points of a 3x3 table are taken row by row, turning at
-the end of each row), and its bracket is that result plus and minus 25 ps and a quarter of the slew change, in five
-steps. A pulse must outlast more of a slower ramp, so its bracket reaches 1.2 times the slew change upwards. A
+The first point of a table is searched over a wide bracket (-300 to 500 ps, or 10 to 600 ps for a pulse). Every
+later point is next to the one before (the points of a 3x3 table are taken row by row, turning at the end of each
+row), and its bracket is that result plus and minus 25 ps and a quarter of the slew change. Each bracket is halved
+until it is no wider than 1.6 ps, which takes nine tries at the first point and seven for a 200 ps bracket, so the
+least pass lies less than 1.6 ps above the crossing. A pulse must outlast more of a slower ramp, so its bracket reaches 1.2 times the slew change upwards. A
 pulse narrower than its ramps becomes a triangle that turns back at its middle. The ends of a bracket are only
 simulated when every step went the same way. Where the end goes that way too, the crossing lies beyond it, and the
 bracket moves past that end at twice its width and is searched again, up to three times, never below the search's
@@ -129,6 +135,16 @@ from 0.1 to 0.4 ns of D slew), and ``tests/cases/char/width_low_0_shifted.log`` 
 A point then needs a pass and a fail among its tries: a bracket with no crossing, or a pass below a fail, fails
 the cell instead of giving a value at the bracket's edge. The one exception is a search that passes at its floor,
 which has nothing to find; the floor is then an upper bound of the answer and goes into the table.
+
+Every transient allows a maximum time step of 100 ps (``TRAN`` in char/tables.py). Halving it moves no constraint
+by more than 1 ps: with ``TRAN`` set to 100 and to 50 ps and ``RESOLUTION`` to 0.25 ps for the comparison only, the
+setup, hold, recovery, removal and pulse-width tables of lo_tspc_dfsbp_1 at hot (96 values) moved by at most 0.60
+ps from a 100 ps to a 50 ps step, the least CLK low pulse that stores 1 at a 0.4 ns slew (280.65 and 280.05 ps). On
+the cells as drawn at commit 94daeab, the same comparison down to a 2.5 ps step left every setup, hold, recovery
+and removal within 0.41 ps of its value at 100 ps. The least CLK low pulse that stores 1 at a 0.4 ns slew settles
+only below a 10 ps step, and at 100 ps it lies 4.3 ps (1.6%) above its value at 2.5 ps, on the safe side. A 5 ps
+step for the pulse searches alone would cost about 9 CPU-minutes more a library. The delay tables moved by at most
+0.28 ps and the output slews by 0.77 ps between the 100 ps and the 2.5 ps step.
 
 Leakage states
 ~~~~~~~~~~~~~~
@@ -321,10 +337,9 @@ Cost
 ----
 
 ``make char`` prints the CPU time of its ngspice processes, and ``build/char/CORNER/CELL.json`` keeps it per table.
-The files in ``lib/`` come from runs with 6 workers (lo_mtspc_dfsbp_1 and lo_cml2cmos_1) and 4 workers
-(lo_tspc_dfsbp_1 and lo_tspc_div2_1), while other simulations shared the machine's 8 cores:
+The files in ``lib/`` come from one ``make lib JOBS=8`` on the machine's 8 cores, with nothing else running:
 
-.. list-table:: CPU-minutes of the runs that wrote ``lib/`` (``cpu_s`` in ``build/char/CORNER/CELL.json``)
+.. list-table:: CPU-minutes of the run that wrote ``lib/`` (``cpu_s`` in ``build/char/CORNER/CELL.json``)
    :header-rows: 1
    :widths: 28 12 20 20 20
 
@@ -335,38 +350,38 @@ The files in ``lib/`` come from runs with 6 workers (lo_mtspc_dfsbp_1 and lo_cml
      - hot
    * - lo_tspc_dfsbp_1
      - 25
-     - 6.50
-     - 6.17
-     - 6.37
+     - 7.82
+     - 7.14
+     - 7.22
    * - lo_mtspc_dfsbp_1
      - 25
-     - 6.87
-     - 6.95
-     - 6.95
+     - 7.73
+     - 7.72
+     - 7.81
    * - lo_tspc_div2_1
      - 18
-     - 5.98
-     - 6.15
-     - 5.36
+     - 6.35
+     - 6.37
+     - 6.28
    * - lo_cml2cmos_1
      - 2
-     - 0.70
+     - 0.58
+     - 0.62
      - 0.71
-     - 0.77
 
-The four cells took 59.5 CPU-minutes at the three corners (57.3 of them the three central cells), just inside the
-60 CPU-minutes that the library may take (review R8), so nothing is left for the cells still to come. The CPU time
-of a table depends on what else the machine does, and no run of the cells as drawn now was made on an idle machine.
-On an earlier drawing of the cells the same cell at the same corner varied by up to 18% between runs of the same
-code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes), and a run on two cores
+The four cells took 66.4 CPU-minutes at the three corners and 10 min 46 s of wall time. That is 6.4 CPU-minutes
+over the 60 that the library may take (review R8), before any of the cells still to come. The reference run at
+every point of a search and the bisection down to 1.6 ps take 13 to 19% more runs than one reference a clock slew
+and five halvings did. On an earlier drawing of the cells the same cell at the same corner varied by up to 18%
+between runs of the same code (lo_tspc_dfsbp_1 at typ took 5.25 and 6.17 CPU-minutes), and a run on two cores
 (``taskset -c 0,1 make lib JOBS=2``) wrote the same three files to the last digit as a run with 8 workers, for 12%
 more CPU time. A flip-flop is to be brought to about 4 CPU-minutes a corner before the drive-2 cells join (review
-N2).
+N2), which is also where the library comes back under its budget.
 
-In these runs one transient of 6 to 8 ns cost about 0.4 s of CPU in a flip-flop and 0.6 to 0.7 s in the divider,
-most of it in the PSP model evaluation, and a flip-flop took about 940 of them at a corner and the divider 529. The
-preset delay tables cost the most (four side states at every point, 33 to 47 CPU-seconds each), then setup, hold,
-recovery and removal.
+In this run a flip-flop took about 1,120 transients of 6 to 8 ns at a corner and the divider 596, at about 0.4 s of
+CPU each in a flip-flop and 0.6 s in the divider, most of it in the PSP model evaluation. The preset delay tables
+cost the most (four side states at every point, 36 to 40 CPU-seconds each in lo_tspc_dfsbp_1 at hot), then hold,
+setup, recovery and removal.
 
 Hand check of CLK to Q_N
 ------------------------

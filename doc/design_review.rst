@@ -70,9 +70,9 @@ in the order the issues are taken.
    * - R8
      - Characterisation with the kit's grids costs more than CI has.
      - 5x5 and 3x3 tables, bracketed bisection, one ngspice process per table.
-     - ``char/`` as "Characterisation" describes it. The runs that wrote ``lib/`` took 57.3 CPU-minutes for
-       the three central cells at typ, slow and hot and 59.5 with the converter, on a shared machine (section
-       Cost of "Characterisation", which also gives the 2-core run).
+     - ``char/`` as "Characterisation" describes it. The ``make lib JOBS=8`` that wrote ``lib/`` took 64.4
+       CPU-minutes for the three central cells at typ, slow and hot and 66.4 with the converter, over the
+       budget (section Cost of "Characterisation", which also gives the 2-core run). Open: review N2.
    * - R9
      - The characteriser item is too large for one session.
      - Split into one cell at one corner, then all.
@@ -227,7 +227,7 @@ build/review_c4 of the working copy and were not committed; the table gives thei
        changed, through ``a``. Whether the swap lengthens that was not measured. The constraint searches of
        ``char/`` judge a stored value 2.5 ns after the edge with CLK held high, so the Liberty setup and hold
        include the decay (at hot the falling hold of lo_tspc_dfsbp_1 at 20 ps CLK and 100 ps D slew is
-       -19.1 ps, where a judgement at 1.1 ns would give about -25 ps).
+       -18.6 ps, where a judgement at 1.1 ns would give about -25 ps).
    * - C4c
      - A 600 ps CLK ramp at hot breaks the divider, since ``c`` falls while MP1 still conducts.
      - The C4b swap clears it; otherwise a CLK max_transition in Liberty.
@@ -270,7 +270,7 @@ Repairs
 
 Faults found after the reviews are repaired here. F1 and F2 were found by use in what had landed with
 lo_tspc_dfsbp_1, one in a trial block routed by ORFS and one by installing the package as a new user would. F3
-lay in the output stage of both flip-flops and the divider.
+lay in the output stage of both flip-flops and the divider, and F4 in the constraint searches of ``char/``.
 
 .. list-table:: Repairs
    :header-rows: 1
@@ -303,3 +303,7 @@ lay in the output stage of both flip-flops and the divider.
      - Q_N's inverter took its gate from Q, so loading Q made CLK to Q_N up to twice its Liberty delay.
      - Q_N is buffered from ``c`` through ``cn``, and the divider's Q through ``cn`` and ``y``.
      - tests/test_other_output_load.py
+   * - F4
+     - Constraints at 0.4 ns slews were up to 20 ps off (one push-out reference a clock slew, 6.25 ps steps).
+     - A reference at each point's own slews, and brackets halved to 1.6 ps.
+     - tests/test_char_step.py

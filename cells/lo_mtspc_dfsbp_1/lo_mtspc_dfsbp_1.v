@@ -23,12 +23,12 @@ module lo_mtspc_dfsbp_1 (CLK, D, PRE_B, Q, Q_N);
 		(negedge PRE_B => (Q : 1'b0)) = 0.111;
 		(negedge PRE_B => (Q_N : 1'b1)) = 0.146;
 
-		$setuphold(posedge CLK, posedge D, 0.312, 0.113);
-		$setuphold(posedge CLK, negedge D, 0.260, -0.044);
-		$recrem(posedge PRE_B, posedge CLK, 0.316, 0.058);
-		$width(posedge CLK, 0.272);
-		$width(negedge CLK, 0.231);
-		$width(negedge PRE_B, 0.262);
+		$setuphold(posedge CLK, posedge D, 0.308, 0.107);
+		$setuphold(posedge CLK, negedge D, 0.262, -0.044);
+		$recrem(posedge PRE_B, posedge CLK, 0.311, 0.058);
+		$width(posedge CLK, 0.270);
+		$width(negedge CLK, 0.226);
+		$width(negedge PRE_B, 0.251);
 	endspecify
 
 endmodule

@@ -23,12 +23,12 @@ module lo_tspc_dfsbp_1 (CLK, D, PRE_B, Q, Q_N);
 		(negedge PRE_B => (Q : 1'b0)) = 0.101;
 		(negedge PRE_B => (Q_N : 1'b1)) = 0.136;
 
-		$setuphold(posedge CLK, posedge D, 0.107, 0.120);
-		$setuphold(posedge CLK, negedge D, 0.231, -0.034);
-		$recrem(posedge PRE_B, posedge CLK, 0.094, 0.068);
+		$setuphold(posedge CLK, posedge D, 0.105, 0.115);
+		$setuphold(posedge CLK, negedge D, 0.230, -0.034);
+		$recrem(posedge PRE_B, posedge CLK, 0.095, 0.063);
 		$width(posedge CLK, 0.272);
-		$width(negedge CLK, 0.201);
-		$width(negedge PRE_B, 0.251);
+		$width(negedge CLK, 0.194);
+		$width(negedge PRE_B, 0.243);
 	endspecify
 
 endmodule

@@ -23,10 +23,10 @@ module lo_tspc_div2_1 (CLK, PRE_B, Q, Q_N);
 		(negedge PRE_B => (Q : 1'b0)) = 0.255;
 		(negedge PRE_B => (Q_N : 1'b1)) = 0.211;
 
-		$recrem(posedge PRE_B, posedge CLK, 0.097, 0.029);
-		$width(posedge CLK, 0.200);
-		$width(negedge CLK, 0.161);
-		$width(negedge PRE_B, 0.289);
+		$recrem(posedge PRE_B, posedge CLK, 0.098, 0.028);
+		$width(posedge CLK, 0.197);
+		$width(negedge CLK, 0.158);
+		$width(negedge PRE_B, 0.285);
 	endspecify
 
 endmodule
