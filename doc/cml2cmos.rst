@@ -88,8 +88,9 @@ Figures
 
 Every figure below is from the extracted layout (``signoff run signoff/localclockcells.toml``, the run that made
 this table, with the sizes now committed) unless it says schematic. The DC bench drives INP and INN 100 mV each
-side of vdd - 0.2 V; the AC bench drives complementary sines of 200 mV peak to peak about it, with 10 fF on Y;
-the chain bench drives lo_tspc_div2_1, whose Q and Q_N each clock another divider.
+side of vdd - 0.2 V. The AC bench drives complementary sines of 200 mV peak to peak about it from ideal sources,
+with 10 fF on Y and nominal devices. The chain bench drives lo_tspc_div2_1, whose Q and Q_N each clock another
+divider.
 
 .. list-table:: lo_cml2cmos_1 after extraction
    :header-rows: 1
@@ -139,6 +140,12 @@ the chain bench drives lo_tspc_div2_1, whose Q and Q_N each clock another divide
      - 30.8 fF
      - 29.3 fF
      - none
+
+The rate, delay and chain figures hold for nominal devices driven from a low-impedance source, ideal in our runs.
+Mismatch is checked at DC only. With device mismatch some converters stop converting at 2.5 GHz at slow, where Y
+stays at a rail or swings only part of the way, and a counter clocked by such a converter counts nothing. With 1
+kohm in series with each input, the impedance of a CML stage's own load resistors, the converter misses 3 GHz at
+slow.
 
 The reference current of the bias stand-in flows from ground and is in none of these figures. The tail current
 follows the mirror ratio: four units of 5.1 um under one diode of 5.1 um at 50 uA give 200 uA by hand, and the

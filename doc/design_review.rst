@@ -270,7 +270,8 @@ Repairs
 
 Faults found after the reviews are repaired here. F1 and F2 were found by use in what had landed with
 lo_tspc_dfsbp_1, one in a trial block routed by ORFS and one by installing the package as a new user would. F3
-lay in the output stage of both flip-flops and the divider, and F4 in the constraint searches of ``char/``.
+lay in the output stage of both flip-flops and the divider, F4 in the constraint searches of ``char/``, and F5 in
+the documents.
 
 .. list-table:: Repairs
    :header-rows: 1
@@ -307,3 +308,7 @@ lay in the output stage of both flip-flops and the divider, and F4 in the constr
      - Constraints at 0.4 ns slews were up to 20 ps off (one push-out reference a clock slew, 6.25 ps steps).
      - A reference at each point's own slews, and brackets halved to 1.6 ps.
      - tests/test_char_step.py
+   * - F5
+     - Documents stated Gray order, converter rates and fmin beyond their conditions.
+     - Each states them: ripple latency, nominal devices and source, one long phase, 25 to 125 C, running clock.
+     - "The Gray counter", "lo_cml2cmos_1" (Figures), "Toggle rate, node b and fmin"

@@ -10,13 +10,19 @@ route and pass the kit's DRC and LVS beside the kit's own cells, and it is the `
 Circuit
 -------
 
-A binary ripple of seven lo_tspc_div2_1 (``b0`` to ``b6``) counts the input clock. Each divider is clocked by
-the Q_N of the one before, so bit i rises when bit i - 1 falls. In the step from n to n + 1 the lowest zero bit
-k of n rises and every bit below it falls, and the Gray code n ^ (n >> 1) changes in bit k alone, so a toggle
-flip-flop ``gk`` that flips when ripple bit k rises gives Gray bit k. ``g0`` to ``g5`` are flip-flops with Q_N
-wired to D, clocked by Q of their ripple bit, and G[6] is ripple bit 6 itself. Only rising ripple edges clock a
-toggle stage, so the bits that fall on the way to bit k move no Gray bit, and each input period changes exactly
-one output bit.
+A binary ripple of seven lo_tspc_div2_1 (``b0`` to ``b6``) counts the input clock. Each divider is clocked by the
+Q_N of the one before, so bit i rises when bit i - 1 falls. In the step from n to n + 1 the lowest zero bit k of n
+rises and every bit below it falls, and the Gray code n ^ (n >> 1) changes in bit k alone, so a toggle flip-flop
+``gk`` that flips when ripple bit k rises gives Gray bit k. ``g0`` to ``g5`` are flip-flops with Q_N wired to D,
+clocked by Q of their ripple bit, and G[6] is ripple bit 6 itself. Only rising ripple edges clock a toggle stage,
+so the bits that fall on the way to bit k move no Gray bit, and each step of the count changes exactly one Gray
+bit. G steps one bit at a time and in order only while the input period is longer than the ripple latency from the
+input edge to G[6]. Summed from the Liberty delays of the converter, the Q_N of b0 to b5 and the Q of b6 (at 0.05
+ns and 10 fF), that latency is about 1.5 ns at typ, 2.4 ns at slow and 1.1 ns at hot, so G is in order below about
+650, 420 and 900 MHz. Above that rate successive steps overlap along the ripple, and G passes through codes out of
+order, because a later step's change of G[0] can overtake an earlier step's change of a higher bit, while the count
+itself stays right. On the cells as drawn at commit 94daeab, at 3.5 GHz at typ, G read 1, 3, 2, 3, 7 where the
+count was 1, 3, 2, 6, 7.
 
 .. list-table:: Instances
    :header-rows: 1
@@ -72,9 +78,11 @@ Pins
 Preset and clocking
 -------------------
 
-While PRE_B is low every cell holds Q low, so the counter reads 0000000. PRE_B should be released while the
-converter's output is low (INP below INN), as the recovery and removal arcs of the Liberty ask. The counter
-steps at every rising edge of INP - INN.
+While PRE_B is low every cell holds Q low, so the counter reads 0000000. PRE_B is released on a running clock,
+while the converter's output is low (INP below INN), as the recovery and removal arcs of the Liberty ask. The
+counter steps at every rising edge of INP - INN. A CML clock that starts from a static pair can lose its first
+cycles at the top rates: started from a static input at 3 GHz at slow, the converter drops the first one or two
+input cycles.
 
 The cells are dynamic, so the counter has a lowest input frequency as well as a highest. The last stages (g5 and
 b6) are clocked at 1/64 of the input, so the plan takes the lowest input frequency as 64 times the largest hot
@@ -98,9 +106,18 @@ starts at 680 MHz, where a run of the counter itself at hot passes (below).
      - 3.0 GHz
      - the same bench at slow
 
-The counter is asynchronous, so a new code settles bit by bit along the ripple. The hot run reads each code
-5% of a period before the next rising input edge, and the last bit settles about 1.2 ns after the edge at
-hot. A reader that samples G in step with the input clock must allow for that delay.
+The bounds hold from 25 to 125 C, the temperatures of the corners. The upper bounds are for nominal devices driven
+from a low-impedance source, as the converter's are ("lo_cml2cmos_1", Figures): with device mismatch a converter
+can fail at 2.5 GHz at slow, and a counter behind it then counts nothing. The slow corner (ss, 1.08 V, 125 C) is
+not the slowest case for the counter. At ss, 1.08 V and 25 C, on the cells as drawn at commit 94daeab, the counter
+at 2.5 GHz lost counts just after PRE_B was released in Y's low half and ended two counts behind, while the same
+run at 125 C counted right. The slow bound does not cover that crossing, and the run has not been repeated on the
+cells as drawn now.
+
+The counter is asynchronous, so a new code settles bit by bit along the ripple. The hot run reads each code 5% of a
+period before the next rising input edge, and there the last bit settles about 1.2 ns after the edge. Across the
+range above the input period is shorter than that latency at typ and slow, so G is a Gray code stepping in order
+only at the lower rates that "Circuit" gives, and no sampling phase makes it one above them.
 
 Layout
 ------

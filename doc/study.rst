@@ -181,8 +181,9 @@ The search is a bisection on a log scale over a fixed bracket from 2 ns to 20 us
 ends have run; the shortest phase must hold in every case and at least one case of each cell must lose its
 state within the bracket, or the bench fails. All 20 cases run side by side in one transient a step, in the
 deck's control loop (``benches/fmin.sp``), and ``benches/fmin.py`` judges every printed step again, checks the
-bisection path and the deck's own verdicts, and takes the worst case of each cell. fmin is
-1 / (2 x the longest holding phase) of that case.
+bisection path and the deck's own verdicts, and takes the worst case of each cell. The figure it prints for the
+``*_fmin`` rows is 1 / (2 x the longest holding phase) of that case, the frequency a clock would have if that one
+phase were half its period. It is not the lowest frequency of an ordinary clock.
 
 .. list-table:: Bench ``fmin`` at hot (``signoff sim signoff/localclockcells.toml fmin --corner hot``)
    :header-rows: 1
@@ -190,8 +191,8 @@ bisection path and the deck's own verdicts, and takes the worst case of each cel
 
    * - cell
      - worst case
-     - longest phase (ns)
-     - fmin (MHz)
+     - longest single phase (ns)
+     - that phase alone (MHz)
      - row (MHz)
    * - lo_tspc_dfsbp_1
      - stored 1, CLK high, D changed
@@ -211,10 +212,15 @@ bisection path and the deck's own verdicts, and takes the worst case of each cel
 
 All three rows are met, and lo_tspc_dfsbp_1 misses the library's aim of 5 MHz. The flip-flops fail the same way:
 with CLK high and D fallen, ``a`` floats low behind the open stage-1 PMOS and leaks up until MN3 discharges ``b``,
-which the high clock no longer precharges, so ``c`` rises and Q falls. That is the case the review added (S4,
-whose own run on the cell as drawn then gave 53.5 ns). MP9 slows it in MTSPC, which holds half as long again. The
-divider has no D to change. Its weakest case is ``c`` floating low through a long low phase while the off stage-3
-PMOS leak it up, and it holds four to seven times as long as the flip-flops.
+which the high clock no longer precharges, so ``c`` rises and Q falls. That is the case the review added (S4, whose
+own run on the cell as drawn then gave 53.5 ns). MP9 slows it in MTSPC, which holds half as long again. The divider
+has no D to change. Its weakest case is ``c`` floating low through a long low phase while the off stage-3 PMOS leak
+it up, and it holds four to seven times as long as the flip-flops.
+
+With a 50% duty clock at hot both phases are long in turn, and lo_tspc_div2_1 and lo_mtspc_dfsbp_1 lose their state
+at clock frequencies above the figures of the table. Wired as a toggle, the divider fails at 2.5 MHz and holds at 3
+MHz, and lo_mtspc_dfsbp_1 fails at 8 MHz and holds at 9 MHz (one-off ngspice runs of six clock cycles on the
+extracted netlists, not kept as a bench). A datasheet fmin must not be taken from the table.
 
 We checked the divider's figure by hand on the cell as drawn at commit 94daeab, in which ``c`` drove the Q
 inverter and MP6 was 0.3 um wide. Its recorded run is ``tests/cases/benches/fmin_hot.log``, which gave 278 ns for

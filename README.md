@@ -39,8 +39,9 @@ cell's parameters are in `cells/CELL/params.toml`.
 
 The converter needs a bias on VBN: the gate voltage of a diode-connected NMOS of 5.1 um / 0.2 um in four fingers
 that carries 50 uA. The library's bias cell lo_cmlbias_1 is not drawn yet; our benches feed that diode from an
-ideal current. After extraction the converter reaches 4.0 GHz at typ and 3.0 GHz at slow with a 45 to 55% duty,
-short of its 5 GHz typical row, draws about 1 mW at typ, and is 207 um2; doc/cml2cmos.rst gives its figures.
+ideal current. After extraction, with nominal devices driven from a low-impedance source, the converter reaches 4.0
+GHz at typ and 3.0 GHz at slow with a 45 to 55% duty, short of its 5 GHz typical row, draws about 1 mW at typ, and
+is 207 um2; doc/cml2cmos.rst gives its figures.
 
 ## Installing the PCells
 
@@ -135,9 +136,14 @@ make gray7-sim    # Icarus testbench on demo/gray7/gray7.v and on the routed net
 make gray7-hot    # the extracted counter at hot at 680 MHz, the low end of its input range
 ```
 
-The block is 100 by 100 um with 21 instances, and routes with no violation in under 3 minutes. It counts from
-680 MHz (at hot, where leakage is worst) up to 4.5 GHz at typ and 3.0 GHz at slow, the rates at which the converter
-still clocks a loaded divider. doc/gray7.rst describes the block, its pins and its runs.
+The block is 100 by 100 um with 21 instances, and routes with no violation in under 3 minutes. It counts from 680
+MHz (at hot, where leakage is worst) up to 4.5 GHz at typ and 3.0 GHz at slow, the rates at which the converter
+still clocks a loaded divider, for nominal devices driven from a low-impedance source. G steps one bit at a time
+and in order only while the input period is longer than the ripple latency to G[6] (about 1.5 ns at typ and 2.4 ns
+at slow). Above that, successive steps overlap and G passes through codes out of order, while the count stays
+right. The range holds from 25 to 125 C, the temperatures of the corners. At ss, 1.08 V and 25 C the counter lost
+counts after preset at 2.5 GHz (a run on the cells as drawn before the cn inverter), so the slow bound does not
+cover that crossing. doc/gray7.rst describes the block, its pins and its runs.
 
 ## Tools
 
