@@ -145,18 +145,24 @@ def energy_windows(slew, grid):
     return ((FIRST - half, settled_first(grid)), (EDGE - half, STOP))
 
 
-def delay_table(cell, setting, netlist, grid, output, energy=False):
-    """CLK to one output over input slew and load: Q rises at the first edge and falls at the edge at 5 ns.
-
-    With energy, both outputs carry the load and the supply's charge is integrated over each event.
-    """
-    vdd = setting["vdd"]
+def clock_sources(cell):
+    """Sources of a delay table: Q rises at the first edge and falls at the edge at 5 ns (D falls at 3 ns)."""
     sources = {
         cell.clock: pwl(0, [(FIRST, 1, "sclk"), (FIRST_FALL, 0, "sfast"), (EDGE, 1, "sclk")]),
         cell.preset: pwl(0, [(RELEASE, 1, "sfast")]),
     }
     if cell.data:
         sources[cell.data] = pwl(1, [(SIDE, 0, "sfast")])
+    return sources
+
+
+def delay_table(cell, setting, netlist, grid, output, energy=False):
+    """CLK to one output over input slew and load: Q rises at the first edge and falls at the edge at 5 ns.
+
+    With energy, both outputs carry the load and the supply's charge is integrated over each event.
+    """
+    vdd = setting["vdd"]
+    sources = clock_sources(cell)
     out = cell.net(output)
     loads = ("{cl}", "{cl}") if energy else (("{cl}", "0") if output == cell.q else ("0", "{cl}"))
     lines = body(cell, sources, loads=loads)
@@ -265,14 +271,20 @@ def state_text(cell, state):
     return " ".join(words)
 
 
-def preset_table(cell, setting, netlist, grid, output):
-    """PRE_B falling with Q high, at every side state; the cell's delay is that of the slowest state."""
+def preset_sources(cell):
+    """Sources of a preset table: PRE_B falls at 5 ns with Q high, CLK and D static at ck and dk."""
     sources = {
         cell.clock: pwl(0, [(FIRST, 1, "sfast"), (FIRST_FALL, "ck", "sfast")]),
         cell.preset: pwl(0, [(RELEASE, 1, "sfast"), (EDGE, 0, "spre")]),
     }
     if cell.data:
         sources[cell.data] = pwl(1, [(SIDE, "dk", "sfast")])
+    return sources
+
+
+def preset_table(cell, setting, netlist, grid, output):
+    """PRE_B falling with Q high, at every side state; the cell's delay is that of the slowest state."""
+    sources = preset_sources(cell)
     loads = ("{cl}", "0") if output == cell.q else ("0", "{cl}")
     lines = body(cell, sources, loads=loads)
     params = {"spre": grid.slews[0] * 1e-9, "sfast": grid.slews[0] * 1e-9, "cl": grid.loads[0] * 1e-12, "ck": 0}

@@ -125,7 +125,8 @@ shortest run that would show it.
      - Held. Fixed: the stage-3 node is the internal net ``c``, and Q and Q_N are driven from it through
        inverters (Q_N through ``cn``, row F3), so both pins are driven in both clock phases. The change was then
        reviewed as C1 to C3 below.
-     - The coupling run of the sizing record (5 fF to a rising neighbour, old and new netlist).
+     - The coupling run of the sizing record (5 fF to a rising neighbour, old and new netlist), made before
+       the ``cn`` inverter of F3 and not repeated since.
    * - S2
      - At each rising CLK edge with D low, the stage-3 pull-down conducts until ``b`` has discharged, so Q can
        pulse; the same happens during preset with CLK running.

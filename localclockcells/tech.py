@@ -40,6 +40,7 @@ RULES = {
     "Cnt.f": 0.11,   # Cont on Activ space to GatPoly
     "Cnt.g1": 0.09,  # pSD space to Cont on nSD-Activ
     "Cnt.g2": 0.09,  # pSD overlap of Cont on pSD-Activ
+    "pSD.c": 0.18,   # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
     "pSD.d": 0.18,   # pSD space to unrelated N+Activ in PWell
     "pSD.d1": 0.03,  # pSD space to N+Activ in NWell

@@ -12,7 +12,7 @@ import pytest
 import char.__main__ as characteriser
 from char import sim, specify, tables
 from char.sim import CharError
-from char.tables import EDGE, FIRST, FIRST_FALL, RELEASE, SIDE, STOP, TRAN, body, deck, pwl
+from char.tables import FIRST, STOP, TRAN, body, deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "localclockcells_typ_1p20V_25C.lib"
@@ -345,11 +345,7 @@ def stage_deck(setting, netlist):
         grid = characteriser.grid_of(CELL)
     except CharError as error:
         raise HandError(str(error)) from None
-    sources = {
-        cell.clock: pwl(0, [(FIRST, 1, "sclk"), (FIRST_FALL, 0, "sfast"), (EDGE, 1, "sclk")]),
-        cell.preset: pwl(0, [(RELEASE, 1, "sfast")]),
-        cell.data: pwl(1, [(SIDE, 0, "sfast")]),
-    }
+    sources = tables.clock_sources(cell)
     params = {"sclk": STAGE_SLEW * 1e-9, "sfast": grid.slews[0] * 1e-9, "cl": STAGE_LOAD * 1e-12}
     middle = setting["vdd"] / 2
     start = FIRST - STAGE_SLEW * 1e-9 / 1.2

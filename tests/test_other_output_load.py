@@ -9,7 +9,7 @@ import pytest
 import char.__main__ as characteriser
 from char import liberty, sim, specify, tables
 from char.sim import CharError
-from char.tables import EDGE, FIRST, FIRST_FALL, RELEASE, SETTLED, SIDE, STOP, TRAN, alter, body, deck, pwl
+from char.tables import EDGE, FIRST, SETTLED, STOP, TRAN, alter, body, deck
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "extracted"
@@ -87,12 +87,7 @@ def loads(cell, output):
 
 def clock_deck(cell, setting, netlist, grid, output):
     """CLK to one output at both edges, over CLOCK_SLEWS and OTHER_LOADS; sources as in tables.delay_table."""
-    sources = {
-        cell.clock: pwl(0, [(FIRST, 1, "sclk"), (FIRST_FALL, 0, "sfast"), (EDGE, 1, "sclk")]),
-        cell.preset: pwl(0, [(RELEASE, 1, "sfast")]),
-    }
-    if cell.data:
-        sources[cell.data] = pwl(1, [(SIDE, 0, "sfast")])
+    sources = tables.clock_sources(cell)
     params = {"sclk": CLOCK_SLEWS[0] * 1e-9, "sfast": grid.slews[0] * 1e-9, "cl": LOAD * 1e-12, "cother": 0}
     senses = ("rise", "fall") if output == cell.q else ("fall", "rise")
     out = cell.net(output)
@@ -114,12 +109,7 @@ def clock_deck(cell, setting, netlist, grid, output):
 
 def preset_deck(cell, setting, netlist, grid, output):
     """PRE_B falling with Q high, at every side state, over PRESET_SLEWS and OTHER_LOADS; as in preset_table."""
-    sources = {
-        cell.clock: pwl(0, [(FIRST, 1, "sfast"), (FIRST_FALL, "ck", "sfast")]),
-        cell.preset: pwl(0, [(RELEASE, 1, "sfast"), (EDGE, 0, "spre")]),
-    }
-    if cell.data:
-        sources[cell.data] = pwl(1, [(SIDE, "dk", "sfast")])
+    sources = tables.preset_sources(cell)
     params = {"spre": PRESET_SLEWS[0] * 1e-9, "sfast": grid.slews[0] * 1e-9, "cl": LOAD * 1e-12, "cother": 0,
               "ck": 0}
     if cell.data:

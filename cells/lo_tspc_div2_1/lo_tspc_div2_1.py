@@ -60,8 +60,8 @@ def draw(canvas, values, params):
     for name, gap in order:
         position += gap
         x[name] = position
-    # the last Activ ends 0.15 past d15, and pSD (0.07 past the edge) must enclose it by pSD.c
-    width = site_width(x["d15"] + 0.15 + 0.18 - 0.07)
+    # pSD runs 0.07 past the cell's edge and must enclose the last Activ by pSD.c
+    width = site_width(x["d15"] + REACH + RULES["pSD.c"] - 0.07)
     row_frame(canvas, width)
 
     # device under each gate column, NMOS and PMOS, or None
