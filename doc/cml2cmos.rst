@@ -90,7 +90,8 @@ Every figure below is from the extracted layout (``signoff run signoff/localcloc
 this table, with the sizes now committed) unless it says schematic. The DC bench drives INP and INN 100 mV each
 side of vdd - 0.2 V. The AC bench drives complementary sines of 200 mV peak to peak about it from ideal sources,
 with 10 fF on Y and nominal devices. The chain bench drives lo_tspc_div2_1, whose Q and Q_N each clock another
-divider.
+divider, with 1.5 fF of wiring on every net (Y included). The chain rows hold with that wiring ("The Gray
+counter" gives what a few fF more on Y does).
 
 .. list-table:: lo_cml2cmos_1 after extraction
    :header-rows: 1

@@ -270,9 +270,9 @@ Repairs
 -------
 
 Faults found after the reviews are repaired here. F1 and F2 were found by use in what had landed with
-lo_tspc_dfsbp_1, one in a trial block routed by ORFS and one by installing the package as a new user would. F3
-lay in the output stage of both flip-flops and the divider, F4 in the constraint searches of ``char/``, and F5 in
-the documents.
+lo_tspc_dfsbp_1, one in a trial block routed by ORFS and one by installing the package as a new user would. F3 lay
+in the output stage of both flip-flops and the divider, F4 in the constraint searches of ``char/``, and F5 and F6
+in the documents.
 
 .. list-table:: Repairs
    :header-rows: 1
@@ -313,3 +313,7 @@ the documents.
      - Documents stated Gray order, converter rates and fmin beyond their conditions.
      - Each states them: ripple latency, nominal devices and source, one long phase, 25 to 125 C, running clock.
      - "The Gray counter", "lo_cml2cmos_1" (Figures), "Toggle rate, node b and fmin"
+   * - F6
+     - The counter's upper rates came from the chain bench, yet the counter run there ended one count short.
+     - The documents give them as the chain bench's, with its 1.5 fF wiring.
+     - "The Gray counter" (Preset and clocking)

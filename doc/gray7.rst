@@ -101,18 +101,24 @@ starts at 680 MHz, where a run of the counter itself at hot passes (below).
      - ``make gray7-hot``: every code right and every ripple and toggle output within 10% of a rail
    * - highest, typ
      - 4.5 GHz
-     - the ``chain`` bench (lo_cml2cmos_1 clocking a loaded lo_tspc_div2_1), doc/cml2cmos.rst
+     - the ``chain`` bench (lo_cml2cmos_1 clocking a loaded lo_tspc_div2_1), "lo_cml2cmos_1" (Figures)
    * - highest, slow
      - 3.0 GHz
      - the same bench at slow
 
-The bounds hold from 25 to 125 C, the temperatures of the corners. The upper bounds are for nominal devices driven
-from a low-impedance source, as the converter's are ("lo_cml2cmos_1", Figures): with device mismatch a converter
-can fail at 2.5 GHz at slow, and a counter behind it then counts nothing. The slow corner (ss, 1.08 V, 125 C) is
-not the slowest case for the counter. At ss, 1.08 V and 25 C, on the cells as drawn at commit 94daeab, the counter
-at 2.5 GHz lost counts just after PRE_B was released in Y's low half and ended two counts behind, while the same
-run at 125 C counted right. The slow bound does not cover that crossing, and the run has not been repeated on the
-cells as drawn now.
+The bounds hold from 25 to 125 C, the temperatures of the corners. The upper bounds are the chain bench's, with
+1.5 fF of wiring on the converter's output, and no bench of ours runs the counter itself at them. There the divider
+behind the converter has no margin. A one-off run of the extracted counter, wired as ``demo/gray7/gray7.v`` with
+1.5 fF on every internal net and 20 fF on each G output, ended one count short at both rates (G = 0000111 where
+0000101 was due), since the last input edge before the clock stopped was never counted. At slow, b0's Q followed
+each clock edge by 0.53 to 0.75 ns, about twice its Liberty CLK to Q. With 4 fF instead of 1.5 fF on the
+converter's output, the chain bench's divider stops dividing at both rates. The upper bounds are also for nominal
+devices driven from a low-impedance source, as the converter's are ("lo_cml2cmos_1", Figures): with device mismatch
+a converter can fail at 2.5 GHz at slow, and a counter behind it then counts nothing. The slow corner (ss, 1.08 V,
+125 C) is not the slowest case for the counter. At ss, 1.08 V and 25 C, on the cells as drawn at commit 94daeab,
+the counter at 2.5 GHz lost counts just after PRE_B was released in Y's low half and ended two counts behind, while
+the same run at 125 C counted right. The slow bound does not cover that crossing, and the run has not been repeated
+on the cells as drawn now.
 
 The counter is asynchronous, so a new code settles bit by bit along the ripple. The hot run reads each code 5% of a
 period before the next rising input edge, and there the last bit settles about 1.2 ns after the edge. Across the

@@ -137,13 +137,16 @@ make gray7-hot    # the extracted counter at hot at 680 MHz, the low end of its 
 ```
 
 The block is 100 by 100 um with 21 instances, and routes with no violation in under 3 minutes. It counts from 680
-MHz (at hot, where leakage is worst) up to 4.5 GHz at typ and 3.0 GHz at slow, the rates at which the converter
-still clocks a loaded divider, for nominal devices driven from a low-impedance source. G steps one bit at a time
-and in order only while the input period is longer than the ripple latency to G[6] (about 1.5 ns at typ and 2.4 ns
-at slow). Above that, successive steps overlap and G passes through codes out of order, while the count stays
-right. The range holds from 25 to 125 C, the temperatures of the corners. At ss, 1.08 V and 25 C the counter lost
-counts after preset at 2.5 GHz (a run on the cells as drawn before the cn inverter), so the slow bound does not
-cover that crossing. doc/gray7.rst describes the block, its pins and its runs.
+MHz at hot, where leakage is worst. The highest rates, 4.5 GHz at typ and 3.0 GHz at slow, are those of the `chain`
+bench, where the converter clocks a loaded divider with 1.5 fF of wiring on its output, for nominal devices driven
+from a low-impedance source. No bench runs the counter itself at these rates. A one-off run of the extracted
+counter there ended one count short at both, and with a few fF more on the converter's output the divider stops
+dividing at both. G steps one bit at a time and in order only while the input period is longer than the ripple
+latency to G[6] (about 1.5 ns at typ and 2.4 ns at slow). Above that, successive steps overlap and G passes through
+codes out of order, while the count stays right. The range holds from 25 to 125 C, the temperatures of the corners.
+At ss, 1.08 V and 25 C the counter lost counts after preset at 2.5 GHz (a run on the cells as drawn before the cn
+inverter), so the slow bound does not cover that crossing. doc/gray7.rst describes the block, its pins and its
+runs.
 
 ## Tools
 
